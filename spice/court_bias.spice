@@ -26,6 +26,12 @@ xm8 st nb vss vss sg13_lv_nmos w=2u l=1u
 xm9 pb st nb vss sg13_lv_nmos w=0.5u l=1u
 * while st is high, pulls the PMOS diode down into the NMOS diode
 
+* nb decoupling
+xcnb nb vss cap_cmim w=36u l=36u
+* 2 pF. Each flip of the comparator kicks nb by about 5 mV through the
+* discriminator's tail gates, which reached sig through the preamplifier's
+* bias as a 0.4 mV tail 25 ns after a hit and moved the next hit by 6 ps.
+
 * wire loads
 cw1 nb vss 20f
 cw2 pb vss 20f

@@ -86,7 +86,7 @@ xtop vdd n256 vss rppd w=0.5u l=53u
 xbottom n0 vss vss rppd w=0.5u l=131.5u
 * 66.9 kOhm, 672 units, so the centre tap rests at 2/3 vdd
 
-* string, centre tap on vmid
+* string, centre tap on mid
 xs0 n0 n16 g0 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs1 n16 n32 g1 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs2 n32 n48 g2 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
@@ -94,8 +94,8 @@ xs3 n48 n64 g3 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs4 n64 n80 g4 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs5 n80 n96 g5 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs6 n96 n112 g6 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
-xs7 n112 vmid g7 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
-xs8 vmid n144 g8 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
+xs7 n112 mid g7 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
+xs8 mid n144 g8 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs9 n144 n160 g9 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs10 n160 n176 g10 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs11 n176 n192 g11 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
@@ -104,16 +104,28 @@ xs13 n208 n224 g13 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs14 n224 n240 g14 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 xs15 n240 n256 g15 d0 d1 d2 d3 d0b d1b d2b d3b vdd vss court_dac_segment
 
+* baseline tap through a replica of the tree path
+* Eight series PMOS with their gates at vss copy the selected path of the
+* tree, so vmid and thr see the same source resistance at every corner.
+xv0 mid vss v1 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv1 v1 vss v2 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv2 v2 vss v3 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv3 v3 vss v4 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv4 v4 vss v5 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv5 v5 vss v6 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv6 v6 vss v7 vdd sg13_lv_pmos w=0.15u l=0.13u
+xv7 v7 vss vmid vdd sg13_lv_pmos w=0.15u l=0.13u
+
 * upper four bits
 xsel g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 tap
 + d4 d5 d6 d7 d4b d5b d6b d7b vdd court_dac_mux16
 
 * output filter
-xrf tap thr vss rppd w=0.5u l=100u
-* 51 kOhm
-xcf thr vss cap_cmim w=44.7u l=44.7u
-* 3.0 pF, 37 uV rms of kT/C. It also takes the comparator's kickback and the
-* tail noise that the discriminator's wide input pair couples back onto thr.
+xrf tap thr vss rhigh w=0.5u l=740u
+xcf thr vss cap_cmim w=45u l=45u
+* The same 2.4 MOhm and 3 pF as the preamplifier's Rb and Cc, so thr follows
+* the supply with the time constant of sig. The 3 pF also holds kT/C at
+* 37 uV rms and takes the comparator's kickback.
 
 * wire loads
 cw0 d0 vss 20f

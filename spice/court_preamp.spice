@@ -14,9 +14,9 @@ xcn ncas vss cap_cmim w=26u l=26u
 * feedback
 xrf out in vss rppd w=1u l=77u
 * 20 kOhm, so the pulse area is Q times 20 kOhm
-xcf out in cap_cmim w=2u l=2u
-* Only 6 fF, because the load's Cgd already couples the output back to the
-* input through xcg (about 30 fF). A larger Cf lowers the 10 fC peak.
+xcf out in cap_cmim w=4.24u l=4.24u
+* 27 fF for 66 deg of phase margin at ff, -30 C. Each 6 fF more costs about
+* 2 mV of the 10 fC peak.
 xrx in vss vss rhigh w=1u l=52u
 * About 70 kOhm from the input to ground lifts the output 25% above the input
 * device's Vgs (0.12 V at tt), which the cascode needs at ff, 50 C. rhigh falls
@@ -29,23 +29,26 @@ xm5 pd nl vss vss sg13_lv_nmos w=1u l=1u
 xm6 pd pd vdd vdd sg13_lv_pmos w=1.75u l=0.25u
 * same L and finger width as the load, 1/54 of it
 
-* load gate, DC from the diode through 180 kOhm, AC from the input
+* load gate, filtered to vdd
 xrg pd pg vss rhigh w=0.5u l=66u
-xcg in pg cap_cmim w=58u l=58u
-* The load is a second input device. Its gate follows the input through 5 pF
-* above about 180 kHz, which adds its gm to the input device's at the same
-* current. Below that corner it is a current source fed from the filtered diode.
+xcg pg vdd cap_cmim w=58u l=58u
+* 180 kOhm and 5 pF, a corner near 180 kHz, keep the bias noise out of the
+* load. The capacitor goes to vdd, never to the input or to ground, so the
+* load's Vsg holds through a supply step and the load stays a current source.
 
 * load
 xm8 out pg vdd vdd sg13_lv_pmos w=94.5u l=0.25u ng=54
-* 54 fingers of the diode, about 600 uA at tt. Short L for gm. Wider adds Cgd
-* across the feedback and lowers the peak, narrower adds noise.
+* 54 fingers of the diode, about 600 uA at tt, with 0.38 V of saturation
+* margin at tt for the pulse and the sensor leakage
 
 * output coupling
 xcc sig out cap_cmim w=45u l=45u
 * 3 pF, more than ten times the discriminator input (0.2 pF)
-xrb sig vmid vss rhigh w=1u l=40u
-* 59 kOhm with Cc and the discriminator input gives about 200 ns
+xrb sig vmid vss rhigh w=0.5u l=740u
+* 2.4 MOhm, about 8 us with Cc, so a 60 fC hit leaves under 0.2 mV of undershoot.
+* court_dac filters thr with the same resistor and capacitor, and vmid
+* comes through a replica of its switch tree, so a supply step reaches sig
+* and thr alike.
 
 * wire loads
 cw1 out vss 20f
