@@ -74,12 +74,4 @@ xm31 out sb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xm32 out sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * Sized for one kit inverter and 20 fF, so sb stays light
 
-* wire loads
-cw1 gn vss 5f
-cw2 gp vss 5f
-cw3 cn vss 3f
-cw4 cp vss 3f
-cw5 nb vss 10f
-cw6 so vss 2f
-
 .ends court_disc
