@@ -140,6 +140,7 @@ class Row:
         self.ends = {}      # gate net: (x of a Via1 on the extended strap, "below" or "above")
         self.taps = {}      # gate net on a bottom bar: x positions of its stubs (default: its first gate)
         self.ties = []      # dummy gates tied to an outer strip: (island, gate index, strip index, side)
+        self.bare = set()   # gate nets joined on poly alone, with contacts only where their stubs leave
         self.height = 0.0
 
     def island(self, kind, finger, length, units, x):
@@ -185,11 +186,22 @@ class Row:
                         ends = (y + 0.3, island.y + island.gate_bottom) if side == "bottom" else \
                             (island.y + island.gate_top, y)
                         rect("GatPoly", x - island.length / 2, ends[0], x + island.length / 2, ends[1])
-                        rect("Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
-            rect("GatPoly", min(xs) - half, y, max(xs) + half, y + 0.3)
             low, high = min(xs) - half, max(xs) + half
             if net in self.ends:
-                low, high = min(low, self.ends[net][0] - 0.145), max(high, self.ends[net][0] + 0.145)
+                low, high = min(low, self.ends[net][0] - 0.15), max(high, self.ends[net][0] + 0.15)
+            if net in self.bare:
+                # Metal1 along these bars would add about 4 fF to cn and cp for nothing but a lower gate resistance.
+                taps = [self.ends[net][0]] if net in self.ends else self.taps.get(net) or xs[:1]
+                rect("GatPoly", low, y, high, y + 0.3)
+                for x in taps:
+                    rect("Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+                    rect("Metal1", x - 0.15, y, x + 0.15, y + 0.3)
+                continue
+            for x in xs:
+                rect("Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+            rect("GatPoly", min(xs) - half, y, max(xs) + half, y + 0.3)
+            if net in self.ends:
+                low, high = min(min(xs) - half, self.ends[net][0] - 0.145), max(max(xs) + half, self.ends[net][0] + 0.145)
             rect("Metal1", low, y, high, y + 0.3)
         for island, gate, strip, side in self.ties:
             x_gate, x_strip = island.gates[gate][0], island.strips[strip][0]
@@ -213,6 +225,7 @@ class Zone:
 
     def __init__(self, split=()):
         self.spans, self.sides, self.split = {}, {}, set(split)
+        self.wide = set()   # nets kept 0.7 um from their neighbours rather than 0.3 um
 
     def key(self, net, side):
         return f"{net}@{side}" if net in self.split else net
@@ -242,17 +255,23 @@ class Zone:
                     tracks.append([(low, high)])
                     self.track[key] = len(tracks) - 1
         self.count = len(tracks)
-        return self.count * TRACK + 0.4
+        wide = [any(key.split("@")[0] in self.wide for key, k in self.track.items() if k == index)
+                for index in range(self.count)]
+        self.offsets = [0.0]
+        for index in range(1, self.count):
+            self.offsets.append(self.offsets[-1] + (1.0 if wide[index] or wide[index - 1] else TRACK))
+        self.height = self.offsets[-1] + TRACK + 0.4 if self.count else 0.4
+        return self.height
 
     def place(self, y_base):
         self.y_base = y_base
         for key in self.track:
             low, high = self.spans[key]
             rect("Metal3", low - 0.3, self.y(key) - 0.15, high + 0.3, self.y(key) + 0.15)
-        return y_base + self.count * TRACK + 0.4
+        return y_base + self.height
 
     def y(self, key):
-        return self.y_base + 0.35 + TRACK * self.track[key]
+        return self.y_base + 0.35 + self.offsets[self.track[key]]
 
     def keys(self, net):
         return [key for key in self.track if key.split("@")[0] == net]
@@ -330,6 +349,7 @@ array = loads.island("pmos", 0.15, 0.13, [DUMMY_P] + [D_N, D_P, X_N, X_P, X_P, X
 loads.side = {"cn": "bottom", "cp": "top"}
 loads.ends = {"cn": (array.left - 0.45, "above"), "cp": (array.right + 0.45, "above")}
 loads.ties = [(array, 0, 0, "top"), (array, len(array.gates) - 1, len(array.strips) - 1, "bottom")]
+loads.bare = {"cn", "cp"}
 
 # switched cross-coupled pairs and the single-ended stage, all gated by cn and cp
 switched = row("switched")
@@ -343,8 +363,8 @@ for strips, gates, count, length in [(["s0n", "cn", "s0n"], "cp", 2, 0.13), (["s
     x = island.right + 0.6
 stage = switched.island("pmos", 0.15, 0.13, [(14, ["vdd", "so"] * 7 + ["vdd"], ["cn"] * 14)], x + 0.4)
 switched.side = {"cn": "bottom", "cp": "top"}
-switched.ends = {"cp": (stage.right + 0.45, "below")}
-switched.taps = {"cn": switched.gates_of("cn")[::6]}
+switched.ends = {"cn": (3.0 - 0.45, "above"), "cp": (stage.right + 0.45, "above")}
+switched.bare = {"cn", "cp"}
 
 # hysteresis switches, comparator bias mirror and the logic devices
 top_row = row("switches")
@@ -368,8 +388,9 @@ COLUMNS = [("nl", 28.5, [0, 1, 2, 7]), ("pl", 34.0, [2, 6, 7]), ("gtail", 10.0, 
            ("s1p", 29.5, [6, 7]), ("vdd", 9.0, [5, 6, 7]), ("vdd", 40.0, [4, 5, 6, 7])]
 
 zones = [Zone() for _ in range(len(rows) + 1)]
-zones[5].split = {"cn", "cp"}
 zones[6].split = {"so"}
+for index in (3, 4, 5, 6):
+    zones[index].wide = {"cn", "cp", "gn", "gp"}
 for index, this in enumerate(rows):
     for net, x, zone, _ in this.requests():
         if zone == "below":
@@ -387,7 +408,10 @@ for net, x, joined in COLUMNS:
             zone.spans[key] = (min(low, x), max(high, x))
         assert any(key.split("@")[0] == net for key in zone.spans), (net, index)
 zones[3].assign(order=["gtail", "gp", "gn"])
-for zone in zones[:3] + zones[4:]:
+zones[4].assign(order=["cn", "ctail", "cp"])
+zones[5].assign(order=["cn", "cp", "vdd"])
+zones[6].assign(order=["cn", "cp", "s0n", "s1n", "s0p", "s1p"])
+for zone in zones[:3] + zones[7:]:
     zone.assign()
 
 
@@ -412,12 +436,13 @@ def stack(x, y, levels):
 
 
 def ring(kind, box, width):
-    """Four tap bars around box, the sides between the top and bottom bars, joined on Metal1 at the corners."""
+    """Four tap bars around box, joined on Metal1. The sides stop short of the top and bottom bars, because the
+    PCells centre their contacts and two bars that touch can bring contacts closer than 0.18 um."""
     x1, y1, x2, y2 = box.left - width, box.bottom - width, box.right + width, box.top + width
     tap_bar(kind, x1, y1, x2, y1 + width)
     tap_bar(kind, x1, y2 - width, x2, y2)
-    tap_bar(kind, x1, y1 + width, x1 + width, y2 - width)
-    tap_bar(kind, x2 - width, y1 + width, x2, y2 - width)
+    tap_bar(kind, x1, y1 + width + 0.4, x1 + width, y2 - width - 0.4)
+    tap_bar(kind, x2 - width, y1 + width + 0.4, x2, y2 - width - 0.4)
     for x in (x1, x2 - width):
         rect("Metal1", x + 0.08, y1 + 0.08, x + width - 0.08, y2 - 0.08)
     for y in (y1, y2 - width):
