@@ -186,3 +186,44 @@ Channel transient slow when cold
    the sparse solver. Runs at 10, 20 and 40 ps moved no TOA or TOT by more than 1.3 ps; the
    channel bench steps at 20 ps and the timing bench, whose jitter uses the slope at the
    crossing, at 10 ps.
+
+Discriminator layout
+--------------------
+
+pSD gaps between PMOS islands
+   The PCells draw pSD 0.18 um around each PMOS, so islands 0.6 um apart in one row left
+   0.24 um between their pSD, under the 0.31 um of pSD.b. Each PMOS row now has one pSD
+   rectangle over all of its islands.
+
+Metal1 too small on the 0.15 um fingers
+   On the dogbone strips of the 0.15 um fingers, the contact's Metal1 and a 0.29 um Via1 pad
+   came to about 0.06 um2, under the 0.09 um2 of M1.d. The Metal1 pads of Via1 are 0.44 um
+   tall.
+
+Guard ring corners
+   The kit's tap PCells centre their contacts along a bar, so a side bar that touched the
+   top or bottom bar of a ring brought contacts closer than the 0.18 um of Cnt.b, and the
+   Metal1 that joined the corners left notches against the PCells' own Metal1 (M1.b). The side
+   bars now stop 0.4 um short of the top and bottom bars (at 0.3 um the pSD of the ptap bars
+   was 0.24 um apart) and the ring's Metal1 is drawn as four rectangles that enclose the
+   PCells' Metal1.
+
+Stub pads across the gain pair's grid
+   The comparator's stubs down to the ``gn`` and ``gp`` tracks pass between the gain pair's
+   stubs, 0.44 um from them. With square 0.29 um via pads on Metal2 they were 0.15 um apart.
+   The Metal2 pads are 0.2 um wide, like the stubs, and the layout script checks the spacing of
+   every stub and column before it writes the GDS.
+
+cn and cp heavy after the first extraction
+   The first drawing gave ``cn`` and ``cp`` 50 and 54 fF of wiring capacitance, 15 fF of it
+   between them, where the schematic had estimated 3 fF. Most of it came from Metal1 straps
+   along the 38 um poly bars of the load array and from the ``cn`` and ``cp`` tracks on Metal3
+   only 0.3 um apart, which Magic's extraction couples at about 0.15 fF/um. The ``cn`` and
+   ``cp`` bars are now poly alone with contacts only where their stubs leave, and the tracks
+   of ``cn``, ``cp``, ``gn`` and ``gp`` keep 0.7 um from their neighbours. ``signoff extract``
+   then gives 32 and 40 fF, 6.4 fF between them, and 16 and 17 fF on ``gn`` and ``gp``.
+
+Hysteresis bench without the bias block
+   The configuration of the drawn discriminator lists court_disc alone, so its run of the
+   hysteresis bench stopped at the unknown subcircuit court_bias. The bias schematic comes in
+   through the configuration's spice include.

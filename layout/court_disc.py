@@ -523,5 +523,7 @@ if problems:
     sys.exit("crowded stubs or columns:\n" + "\n".join(problems[:20]))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-layout.write(OUT)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(OUT, options)
 print(f"{OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

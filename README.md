@@ -100,7 +100,9 @@ with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest
 | command | what it does |
 |---|---|
 | `make sim` | the channel bench at tt (`signoff sim`), `CORNER=...` for another corner |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | the discriminator's GDS (build/gds/court_disc.gds) from layout/court_disc.py |
+| `make layout-png` | doc/court_disc_layout.png from that GDS, drawn by layout/png.py |
+| `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which also lists every
