@@ -485,7 +485,7 @@ for index, this in enumerate(rows):
         else:
             stub(net, x, what.via_height(zone == "above"), target.y(key))
 for x, net in resistors:
-    low = comparators_y = comparator.y + (0.0 if net == "gn" else 1.9) + 0.5
+    low = comparator.y + (0.0 if net == "gn" else 1.9) + 0.5
     stub(net, x - 16.28, low, zones[3].y(net))
     stub("vdd", x + 0.28, low, zones[4].y("vdd"))
 for net, x, joined in COLUMNS:
