@@ -9,6 +9,7 @@ import sys
 from court import procedure
 from court.deck import Corner
 from court.edges import HitWindow, edge_report
+from court.supply import supply_cases
 
 FIXED_CODE = 148
 FIXED_HYST_CODE = 1
@@ -48,6 +49,7 @@ def main():
                 figures[f"toa_{window.name}_{label}_ns"] = (found[0][0] - window_hit_time(window)) * 1e9
                 figures[f"tot_{window.name}_{label}_ns"] = found[0][1] * 1e9
     figures["edges"] = min(fixed_report.figure(), operating_report.figure())
+    figures.update(supply_cases(corner, point))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

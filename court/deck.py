@@ -32,7 +32,8 @@ class Corner:
                 raise SpiceError(f"missing {path}")
 
 
-def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(), sensor_pf=3.0, klu=True):
+def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(), sensor_pf=3.0, klu=True,
+                    supply="{vdd}"):
     """The channel with its bench sensor, drivers and output load.
 
     hits are (charge in C, start in s) from the sensor; injections are (rise, fall) times
@@ -49,7 +50,7 @@ def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(),
         ".include sg13g2_stdcell.spice",
         ".options method=gear reltol=1e-4 itl1=300 itl2=200" + (" klu" if klu else ""),
         "",
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
         "vlogic vlogic 0 {vdd}",
         "xchan in out inj inj_en vinj d0 d1 d2 d3 d4 d5 d6 d7 hyst0 hyst1 vdd 0 court_channel",
         f"xsensor in 0 sensor_diode cs={sensor_pf}p",

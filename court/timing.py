@@ -7,6 +7,7 @@ that output where it crosses its balance on the rising edge of the pulse.
 import sys
 
 from court import procedure
+from court.baseline import baseline_cases
 from court.deck import Corner
 from court.edges import HitWindow, crossings, edge_report, slope_at
 from court.ngspice import SpiceError
@@ -75,6 +76,7 @@ def main():
         if len(found) == 1:
             figures[f"toa_{name}_ns"] = found[0][0] * 1e9
             figures[f"tot_{name}_ns"] = found[0][1] * 1e9
+    figures.update(baseline_cases(corner, point))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
