@@ -28,8 +28,8 @@ class Step:
     size: float
 
 
-# Each step is 10 us or more from the next, so the slow tails of the coupling and the
-# threshold filter are seen before the supply moves again.
+# The 10 mV steps are 10 us apart from the end of one edge to the start of the next, so
+# the slow tails of the coupling and of the threshold filter end inside their own window.
 STEPS = (
     Step("fast_up", "fast", 2e-6, 1e-9, 2e-3),
     Step("fast_down", "fast", 7e-6, 1e-9, -2e-3),

@@ -186,3 +186,12 @@ Channel transient slow when cold
    the sparse solver. Runs at 10, 20 and 40 ps moved no TOA or TOT by more than 1.3 ps; the
    channel bench steps at 20 ps and the timing bench, whose jitter uses the slope at the
    crossing, at 10 ps.
+
+Supply steps need microsecond transients
+   The slow tails of a vdd step follow the coupling and the threshold filter, so the
+   supply case of the channel bench runs one 54 us transient with 10 us after each slow
+   step. At the 20 ps step of the hit transients that would take hours. With KLU and a
+   5 ns maximum step it took 75 s at tt and at ss, -30 C, because the PWL corners of the
+   steps and the hit force short steps where the input moves fast. A run at a 1 ns maximum
+   step at tt (code 131, hysteresis code 2, schematic) gave the same edges and moved no
+   excursion by more than 0.01 mV, in 360 s.
