@@ -190,8 +190,8 @@ Channel transient slow when cold
 Supply steps need microsecond transients
    The slow tails of a vdd step follow the coupling and the threshold filter, so the
    supply case of the channel bench runs one 54 us transient with 10 us after each slow
-   step. At the 20 ps step of the hit transients that would take hours. With KLU and a
-   5 ns maximum step it took 75 s at tt and at ss, -30 C, because the PWL corners of the
+   step. At the 20 ps step of the hit transients that would be 2.7 million steps. With KLU
+   and a 5 ns maximum step it took 75 s at tt and at ss, -30 C, because the PWL corners of the
    steps and the hit force short steps where the input moves fast. A run at a 1 ns maximum
    step at tt (code 131, hysteresis code 2, schematic) gave the same edges and moved no
    excursion by more than 0.01 mV, in 360 s.
