@@ -1,4 +1,4 @@
-"""Supply steps on the channel's vdd pin at the operating threshold, and the transfer from vdd to the discriminator input."""
+"""Supply steps on the channel's vdd pin, and the transfer from vdd to the discriminator input."""
 
 import sys
 from dataclasses import dataclass
@@ -53,6 +53,8 @@ def supply_source(steps):
 
 
 def session(steps, stop):
+    # The bench's ihyst carries an AC unit for the procedure's gain run, and .ac drives
+    # every AC source at once, so it is zeroed to leave vdd the only input.
     control = f"""
 .control
 set wr_singlescale
@@ -66,7 +68,7 @@ let transfer = abs(v({SIG}) - v({THR}))
 let points = length(transfer)
 echo "ac_points = $&points"
 """
-    for index, frequency in enumerate(FREQUENCIES):
+    for index in range(len(FREQUENCIES)):
         control += f"let transfer_{index} = transfer[{index}]\nlet frequency_{index} = real(frequency[{index}])\n"
         control += f'echo "transfer_{index} = $&transfer_{index}"\necho "frequency_{index} = $&frequency_{index}"\n'
     control += f"""
