@@ -187,6 +187,63 @@ Channel transient slow when cold
    channel bench steps at 20 ps and the timing bench, whose jitter uses the slope at the
    crossing, at 10 ps.
 
+Supply and baseline
+-------------------
+
+Supply step read as input charge
+   With the load's gate following ``in`` above 180 kHz, the load's Vsg was vdd minus
+   v(in), so a supply step changed the load current exactly as a hit does. A 2 mV step
+   with a 1 ns edge moved sig minus thr by 11 to 13 mV, several times the operating
+   threshold, and fired ``out``. The filter capacitor of the load gate now goes to vdd,
+   so the load is a current source again above the filter corner. The same step now moves
+   sig minus thr by about 0.7 mV, most of it the load's drain capacitance to its well
+   during the edge. The pulse lost less than expected (55 mV at 10 fC at tt with Cf at
+   6 fF, against 60 mV before), because the load's Cgd no longer sits across Rf.
+
+Phase margin after the load change
+   With the load's Cgd gone from the feedback path, Cf at 6 fF left 62.8 deg at
+   ff_1v26_m30c, and 58.4 deg once the coupling resistor was raised. Cf is now 27 fF,
+   which gives 66.5 deg there and a 10 fC pulse of 48 to 50 mV at sig (schematic runs at
+   tt, ss_1v14_m30c and ff_1v26_50c with thr held off the balance).
+
+Threshold and signal filtered differently
+   sig followed a supply step through Rb and Cc (about 274 ns) and thr through the switch
+   tree, 51 kOhm and 3 pF (about 0.8 us), so a 10 mV step left sig minus thr 2 to 5 mV off
+   its rest for half a microsecond. The threshold filter is now the same 2.4 MOhm rhigh
+   and 3 pF cap_cmim as the coupling. The switch tree alone is 108 to 310 kOhm over the
+   corners (an .op of the DAC at code 131), which would have left the two time constants
+   up to 12% apart, so ``vmid`` now leaves the string through eight series PMOS that copy
+   the selected path of the tree. A 10 mV step now leaves 0.32 to 0.39 mV at tt,
+   ss_1v14_m30c and ff_1v26_50c, and most of that is the preamplifier's own DC shift of
+   0.52 mV per 10 mV, passed by the coupling.
+
+Replica switches drawn with gate and drain swapped
+   The first replica chain had its PMOS written as drain, next node, vss, bulk, so each
+   device's gate sat on the following node and the chain was off. ``vmid`` fell to the
+   preamplifier's output level and thr sat 142 mV above sig at code 136. The chain is
+   written drain, vss, source, bulk.
+
+Baseline moved by every hit
+   With a 274 ns coupling, a 60 fC hit undershot by about Q times Rf over the time
+   constant and a 6 fC hit 50 ns later came 108 to 112 ps late. The coupling time constant
+   is now about 8 us (2.4 MOhm rhigh with the 3 pF Cc), which leaves 0.14 mV of
+   undershoot and 4 to 6 ps at tt, ss_1v14_m30c and ff_1v26_50c.
+
+Comparator flips kicked the bias
+   With the longer coupling, the first of four 10 fC hits still came 6 to 8 ps later than
+   the other three. Each flip of the comparator pulled ``nb`` down by about 5 mV through the
+   discriminator's tail gates. The kick reached the preamplifier's load and cascode bias
+   and left sig 0.37 mV high 25 ns after each hit, so every hit but the first started
+   closer to the threshold. A 2 pF cap_cmim on ``nb`` in court_bias cuts the tail to
+   0.03 mV and the train to 0.1 to 0.2 ps.
+
+Hysteresis sweeps ran backwards
+   After the coupling resistor went to 2.4 MOhm, the channel bench stopped at ss_1v14_50c
+   with "the input of the upward sweep does not rise at every point". Three points of the
+   code 2 sweep, far from the trip, stepped back by about 10 uV where the sweep steps by
+   0.1 mV, which is the reltol of 1e-4 at 0.76 V. The hysteresis sweeps of the procedure
+   now run at a reltol of 1e-5, which gave steps of 0.1009 to 0.1012 mV at that corner.
+
 Discriminator layout
 --------------------
 
