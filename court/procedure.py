@@ -138,9 +138,7 @@ def characterise(corner, folder, rsig, centre_current):
     deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False)
     span = FINE_SPAN / rsig
     step = FINE_STEP / rsig
-    # The 2.4 MOhm coupling leaves sig stiff only to within reltol, which at 1e-4 let a
-    # 0.1 mV sweep step run backwards by 10 uV, so these sweeps solve to 1e-5.
-    body = f"option reltol=1e-5\nsave v(out) v({SIG}) v({THR}) v({GAIN_OUT_PLUS}) v({GAIN_OUT_MINUS})\n"
+    body = f"save v(out) v({SIG}) v({THR}) v({GAIN_OUT_PLUS}) v({GAIN_OUT_MINUS})\n"
     for code in HYSTERESIS_CODES:
         body += hyst_commands(code, corner.vdd)
         body += sweep_commands(f"hyst{code}_up", centre_current - span, centre_current + span, step)

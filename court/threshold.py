@@ -41,13 +41,16 @@ def hysteresis(x_up, out_up, x_down, out_down, level, resolution):
 
     A DC sweep cannot trip later on the way down than on the way up, so a result below
     minus the sweep's resolution means a point converged to a false solution, and so does
-    an input that does not move steadily in the sweep's direction. Both raise.
+    an input that steps against the sweep's direction by more than half the resolution.
+    Both raise. Smaller steps back are the solver's tolerance on a high-impedance input
+    (reltol of 1e-4 is 80 uV at 0.8 V) and are let through.
     """
     x_up = np.asarray(x_up, dtype=float)
     x_down = np.asarray(x_down, dtype=float)
-    if len(x_up) < 2 or np.any(np.diff(x_up) <= 0):
+    slack = resolution / 2
+    if len(x_up) < 2 or np.any(np.diff(x_up) < -slack) or x_up[-1] <= x_up[0]:
         raise ValueError("the input of the upward sweep does not rise at every point")
-    if len(x_down) < 2 or np.any(np.diff(x_down) >= 0):
+    if len(x_down) < 2 or np.any(np.diff(x_down) > slack) or x_down[-1] >= x_down[0]:
         raise ValueError("the input of the downward sweep does not fall at every point")
     rise = trip_point(x_up, out_up, level, rising_out=True)
     fall = trip_point(x_down, out_down, level, rising_out=False)

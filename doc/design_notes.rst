@@ -241,8 +241,10 @@ Hysteresis sweeps ran backwards
    After the coupling resistor went to 2.4 MOhm, the channel bench stopped at ss_1v14_50c
    with "the input of the upward sweep does not rise at every point". Three points of the
    code 2 sweep, far from the trip, stepped back by about 10 uV where the sweep steps by
-   0.1 mV, which is the reltol of 1e-4 at 0.76 V. The hysteresis sweeps of the procedure
-   now run at a reltol of 1e-5, which gave steps of 0.1009 to 0.1012 mV at that corner.
+   0.1 mV, within the reltol of 1e-4 at 0.76 V. A reltol of 1e-5 made those steps clean
+   but let the code 0 sweep at tt converge to a false solution 179 mV off at the flip.
+   The sweeps stay at 1e-4, and the check lets a step back through when it is under half
+   the sweep's step, while a false solution still fails the bench.
 
 Discriminator layout
 --------------------

@@ -50,6 +50,28 @@ def test_false_solutions_raise():
         hysteresis(jumped, out_up, x_down, np.where(x_down > -1.0, 1.2, 0.0), 0.6, 0.05)
 
 
+def test_solver_tolerance_steps_back_pass_larger_ones_raise():
+    x_up = np.linspace(-10, 10, 401)
+    out_up = np.where(x_up > 2.0, 1.2, 0.0)
+    x_down = x_up[::-1]
+    out_down = np.where(x_down > -1.0, 1.2, 0.0)
+    # a step of 0.05 taken back by 0.02, as reltol allows on a high-impedance node
+    wobble_up = x_up.copy()
+    wobble_up[100] = wobble_up[101] + 0.02
+    wobble_down = x_down.copy()
+    wobble_down[300] = wobble_down[301] - 0.02
+    assert hysteresis(wobble_up, out_up, wobble_down, out_down, 0.6, 0.05) == pytest.approx(3.0, abs=0.06)
+    # a step back of 0.03, more than half the resolution, in either sweep
+    back_up = x_up.copy()
+    back_up[100] = back_up[101] + 0.03
+    with pytest.raises(ValueError, match="upward"):
+        hysteresis(back_up, out_up, x_down, out_down, 0.6, 0.05)
+    back_down = x_down.copy()
+    back_down[300] = back_down[301] - 0.03
+    with pytest.raises(ValueError, match="downward"):
+        hysteresis(x_up, out_up, back_down, out_down, 0.6, 0.05)
+
+
 def test_operating_code_is_largest_within_three_sigma_in_any_order():
     assert operating_hysteresis_code({0: 0.2, 1: 1.0, 2: 2.1, 3: 5.0}, sigma=0.75) == 2
     assert operating_hysteresis_code({3: 5.0, 2: 2.1, 1: 1.0, 0: 0.2}, sigma=0.75) == 2
