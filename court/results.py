@@ -22,7 +22,8 @@ def read_values(path):
             corner = record["where"].split()[0]
             if corner not in CORNERS:
                 raise ValueError(f"unknown corner {corner!r} in {path}")
-            entry = values.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"], "by_corner": {}})
+            entry = values.setdefault(record["row"], {"unit": record["unit"], "netlists": set(), "by_corner": {}})
+            entry["netlists"].add(record["netlist"])
             entry["by_corner"].setdefault(corner, []).append(float(record["value"]))
     return values
 
@@ -34,14 +35,15 @@ def spread(samples):
 
 
 def table(values, rows):
-    lines = ["| row | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| row | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
         entry = values.get(row)
         if entry is None:
-            lines.append(f"| {row} | | " + " | ".join("not run" for _ in CORNERS) + " |")
+            lines.append(f"| {row} | | | " + " | ".join("not run" for _ in CORNERS) + " |")
             continue
         cells = [spread(entry["by_corner"][corner]) if corner in entry["by_corner"] else "" for corner in CORNERS]
-        lines.append(f"| {row} | {entry['unit']} | " + " | ".join(cells) + " |")
+        netlist = ", ".join(sorted(entry["netlists"]))
+        lines.append(f"| {row} | {entry['unit']} | {netlist} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

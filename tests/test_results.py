@@ -15,7 +15,13 @@ def test_corners_land_in_their_columns(tmp_path):
     path = write(tmp_path, "jitter_10fc,ss_1v14_m30c,20.5,ps,schematic\njitter_10fc,tt_1v20_27c,18.9,ps,schematic\n")
     line = table(read_values(path), ["jitter_10fc"]).splitlines()[2]
     cells = [cell.strip() for cell in line.strip("|").split("|")]
-    assert cells[:4] == ["jitter_10fc", "ps", "18.9", "20.5"]
+    assert cells[:5] == ["jitter_10fc", "ps", "schematic", "18.9", "20.5"]
+
+
+def test_netlist_of_each_row_is_named(tmp_path):
+    path = write(tmp_path, "hyst_low,tt_1v20_27c,0.07,mV,extracted\npower,tt_1v20_27c,1.2,mW,schematic\n")
+    lines = table(read_values(path), ["hyst_low", "power"]).splitlines()
+    assert "| extracted |" in lines[2] and "| schematic |" in lines[3]
 
 
 def test_samples_show_their_spread_in_any_order(tmp_path):
