@@ -1,9 +1,14 @@
-* Discriminator hysteresis at the four codes
+* Discriminator hysteresis at the four codes and offset before trim
 
 .include sg13g2_stdcell.spice
 
 .param vmid={2*vdd/3}
-.param sweep=10m
+.param slope=2.5k
+* Under mismatch the trips sit several mV off centre, so the triangle reaches
+* 40 mV either side. That covers the offset row's 30 mV plus half the widest
+* code 3, and an offset beyond it loses an edge and fails every row.
+.param sweep=40m
+.csparam sweep_time={4*sweep/slope}
 
 vdd vdd 0 {vdd}
 xbias pb nb ncas vdd 0 court_bias
@@ -15,7 +20,7 @@ cthr thr 0 2p
 
 * Slow triangle on sig, up first. At 2.5 mV/us the decision delay adds under
 * 0.1 mV to the measured width.
-vsig sig_level 0 pwl(0 {vmid-sweep} 8u {vmid+sweep} 16u {vmid-sweep})
+vsig sig_level 0 pwl(0 {vmid-sweep} {2*sweep/slope} {vmid+sweep} {4*sweep/slope} {vmid-sweep})
 rsig sig_level sig 20k
 
 * hysteresis code pins
@@ -44,6 +49,7 @@ let gain_out_cm = (v(xdut.gn) + v(xdut.gp)) / 2
 print gain_tail_vds comp_tail_vds gain_out_cm
 
 set widths = ( )
+set centres = ( )
 foreach code 0 1 2 3
   if $code = 0
     alter vh0 dc=0
@@ -61,7 +67,7 @@ foreach code 0 1 2 3
     alter vh0 dc=$high
     alter vh1 dc=$high
   end
-  tran 5n 16u
+  tran 5n $&sweep_time
 
   * Preset the edge times, because a failed meas leaves them untouched.
   let t_rise = -1
@@ -76,15 +82,18 @@ foreach code 0 1 2 3
     meas tran trip_rise find input at=t_rise
     meas tran trip_fall find input at=t_fall
     let width_mv = abs(trip_rise - trip_fall) * 1e3
+    let centre_mv = (trip_rise + trip_fall) / 2 * 1e3
   else
     echo "hyst: code $code has no rising then falling edge on out"
     let width_mv = 1e3
+    let centre_mv = 1e3
   end
   set widths = ( $widths "$&width_mv" )
+  set centres = ( $centres "$&centre_mv" )
 end
 
-* A missing edge reads as 1000 mV, which fails the low row, and as 0 mV
-* for the high row, so neither row can pass on a broken run.
+* A missing edge reads as 1000 mV, which fails the low and offset rows, and
+* as 0 mV for the high row, so no row can pass on a broken run.
 let code0_mv = $widths[1]
 let code1_mv = $widths[2]
 let code2_mv = $widths[3]
@@ -92,6 +101,11 @@ let code3_mv = $widths[4]
 let low_mv = code0_mv
 let high_mv = code3_mv * (code3_mv lt 100)
 print code0_mv code1_mv code2_mv code3_mv low_mv high_mv
+
+* offset before trim, sig minus thr at the centre of the code 0 trips
+let offset_mv = $centres[1]
+let offset_abs_mv = abs(offset_mv)
+print offset_mv offset_abs_mv
 .endc
 
 .end

@@ -46,11 +46,12 @@ class BenchRun:
 
 
 def limits(figure):
-    """The min and max of the spec row that judges this figure of a bench."""
-    table = tomllib.loads((project_root() / "signoff" / "court.limits.toml").read_text())
-    for row in table["spec"]:
-        if row["figure"].split(".", 1)[1] == figure:
-            return row.get("min"), row.get("max")
+    """The min and max of the first spec row that judges this figure of a bench."""
+    for name in ("court.limits.toml", "court.toml"):
+        table = tomllib.loads((project_root() / "signoff" / name).read_text())
+        for row in table.get("spec", []):
+            if row["figure"].split(".", 1)[1] == figure:
+                return row.get("min"), row.get("max")
     raise KeyError(f"no spec row judges {figure}")
 
 

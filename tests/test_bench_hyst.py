@@ -28,13 +28,40 @@ def test_inverted_output_fails_both_rows(tmp_path):
 
 
 def test_missing_edges_at_top_code_fail_high_row(tmp_path):
-    # codes 2 and 3 are wider than the 20 mV triangle
-    run = sweep(tmp_path, hyst_step1="30m")
+    # codes 2 and 3 are wider than the 80 mV triangle
+    run = sweep(tmp_path, hyst_step1="90m")
     assert run.figures["low_mv"] == pytest.approx(0.3, abs=0.05)
     assert run.figures["high_mv"] == 0
     assert run.fails("high_mv")
 
 
-def test_no_edge_at_all_fails_both_rows(tmp_path):
+def test_no_edge_at_all_fails_every_row(tmp_path):
     run = sweep(tmp_path, hyst_offset="50m")
-    assert run.fails("low_mv") and run.fails("high_mv")
+    assert run.fails("low_mv") and run.fails("high_mv") and run.fails("offset_abs_mv")
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0, 12.0, -0.4])
+def test_offset_is_centre_of_code0_trips(tmp_path, offset):
+    # a wide code 0 shows that the centre, not one trip, is taken
+    run = sweep(tmp_path, hyst_base="2m", hyst_offset=f"{offset}m")
+    figures = run.clean("offset_mv", "offset_abs_mv")
+    assert figures["offset_mv"] == pytest.approx(offset, abs=0.05)
+    assert figures["offset_abs_mv"] == pytest.approx(abs(offset), abs=0.05)
+
+
+def test_offset_reads_at_code0_alone(tmp_path):
+    # codes 1 to 3 centred elsewhere would move a wrong reading
+    run = sweep(tmp_path, hyst_offset="-5m", hyst_step0="6m", hyst_step1="12m")
+    assert run.clean("offset_mv")["offset_mv"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_offset_beyond_row_fails(tmp_path):
+    run = sweep(tmp_path, hyst_offset="33m")
+    assert run.clean("offset_abs_mv")["offset_abs_mv"] == pytest.approx(33.0, abs=0.05)
+    assert run.fails("offset_abs_mv")
+
+
+def test_offset_with_missing_code0_edge_fails(tmp_path):
+    # the falling trip at code 0 lies below the triangle
+    run = sweep(tmp_path, hyst_base="30m", hyst_offset="-30m")
+    assert run.fails("offset_abs_mv") and run.fails("low_mv")
