@@ -42,6 +42,7 @@ class OperatingPoint:
     hyst_code: int = 0
     last_low_code: int = 0
     threshold_code: int = 0
+    rsig_ohm: float = 0.0
 
 
 def control(body):
@@ -52,18 +53,19 @@ def hyst_commands(code, vdd):
     return f"alter vhyst0 dc = {vdd if code & 1 else 0}\nalter vhyst1 dc = {vdd if code & 2 else 0}\n"
 
 
-def noise_commands(name, current, vdd):
-    """Total .noise at the gain-stage output with the gain stage just below its balance.
+def noise_commands(name, current, vdd, code=CENTRE_CODE, hyst_code=0):
+    """Total .noise at the gain-stage output at one DAC code, hysteresis code and current into sig.
 
-    At the balance itself the comparator sits on its trip and the operating point of
-    .noise may not converge, so sig is held 3 mV below it at hysteresis code 0. The gain
-    stage is then 17 mV from balance and well inside its linear range.
+    With the comparator on its trip the operating point of .noise may not converge, so
+    sig is held away from it. The procedure holds sig 3 mV below the balance at
+    hysteresis code 0, which leaves the gain stage 17 mV from balance and well inside
+    its linear range.
     """
     low, high = NOISE_BAND
     return f"""
 delete all
-{hyst_commands(0, vdd)}
-alter vcode dc = {CENTRE_CODE}
+{hyst_commands(hyst_code, vdd)}
+alter vcode dc = {code}
 alter ihyst dc = {current:.6e}
 noise v({GAIN_OUT_PLUS}, {GAIN_OUT_MINUS}) ihyst dec 50 {low:g} {high:g}
 setplot noise1
@@ -73,10 +75,11 @@ print onoise_total
 """
 
 
-def gain_stage_noise(corner, folder, name, current, sensor_pf=3.0):
+def gain_stage_noise(corner, folder, name, current, sensor_pf=3.0, code=CENTRE_CODE, hyst_code=0):
     """Total noise at the gain-stage output in volts rms, from its own session on the sparse solver."""
-    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False, sensor_pf=sensor_pf, klu=False)
-    ngspice.run(deck + control(noise_commands(name, current, corner.vdd)), folder, name, required=("onoise_total",))
+    deck = channel_netlist(corner, code=code, hyst_code=hyst_code, inj_enable=False, sensor_pf=sensor_pf, klu=False)
+    ngspice.run(deck + control(noise_commands(name, current, corner.vdd, code, hyst_code)), folder, name,
+                required=("onoise_total",))
     spectrum = ngspice.read_table(folder / f"{name}.txt", ["frequency", "onoise_spectrum"])
     return integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
 
@@ -217,6 +220,7 @@ def operating_point(corner, folder):
         hyst_code=hyst_code,
         last_low_code=last_low,
         threshold_code=threshold_code(last_low, sigma_mv, lsb_mv),
+        rsig_ohm=rsig,
     )
 
 

@@ -78,3 +78,53 @@ def threshold_code(last_low_code, sigma, lsb, top=255):
     if code > top:
         raise ValueError(f"threshold code {code} is beyond the DAC")
     return code
+
+
+def rising_trip_from_rest(current, difference, out, level):
+    """Rest level and rising trip of sig - thr in an upward current sweep that passes through zero.
+
+    The rest is sig - thr where the current is zero. When out is high all through the
+    sweep, the trip lies at or below the rest and is returned as the rest.
+    """
+    current = np.asarray(current, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if current.ndim != 1 or current.size < 2 or current.shape != difference.shape or current.shape != out.shape:
+        raise ValueError("a trip sweep needs three equal arrays of two points or more")
+    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(out)) and np.all(np.isfinite(current))):
+        raise ValueError("the trip sweep holds samples that are not finite")
+    if np.any(np.diff(current) <= 0):
+        raise ValueError("the current of the trip sweep does not rise at every point")
+    if not current[0] <= 0 <= current[-1]:
+        raise ValueError("the trip sweep does not pass through zero current")
+    rest = float(np.interp(0.0, current, difference))
+    if out[0] > level:
+        if np.any(out <= level):
+            raise ValueError("out falls as sig rises")
+        return rest, rest
+    trip = trip_point(difference, out, level, rising_out=True)
+    switched = int(np.nonzero(out > level)[0][0])
+    if np.any(np.diff(difference[:switched + 1]) <= 0):
+        raise ValueError("sig - thr does not rise at every point before the trip")
+    return rest, trip
+
+
+def threshold_sigmas(rest, trip, sigma):
+    """Distance from the resting sig - thr to its rising trip, in noise sigmas."""
+    for name, value in (("rest", rest), ("trip", trip)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} level {value} is not finite")
+    if not (np.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"noise sigma {sigma} is not usable")
+    return (trip - rest) / sigma
+
+
+def codes_in_dac(codes, top=255):
+    """1 when every code lies on the DAC, else 0."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes given")
+    for code in codes:
+        if isinstance(code, bool) or not float(code).is_integer():
+            raise ValueError(f"code {code!r} is not a whole number")
+    return int(all(0 <= code <= top for code in codes))

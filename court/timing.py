@@ -9,8 +9,10 @@ import sys
 from court import procedure
 from court.deck import Corner
 from court.edges import HitWindow, crossings, edge_report, slope_at
+from court.margin import threshold_margin
 from court.ngspice import SpiceError
 from court.noise import jitter_seconds
+from court.threshold import codes_in_dac
 
 HITS_3PF = ((6e-15, 3e-9), (10e-15, 23e-9))
 WINDOWS_3PF = (HitWindow("q6", 2e-9, 22e-9), HitWindow("q10", 22e-9, 42e-9))
@@ -35,6 +37,7 @@ def main():
     corner = Corner()
     folder = corner.folder
     point = procedure.operating_point(corner, folder)
+    margin = threshold_margin(corner, folder, point)
     level = corner.vdd / 2
 
     small = procedure.transient(corner, folder, "hits_3pf", point.threshold_code, point.hyst_code, STOP_3PF, MAX_STEP,
@@ -56,7 +59,12 @@ def main():
         "hyst_code": point.hyst_code,
         "threshold_code": point.threshold_code,
         "last_low_code": point.last_low_code,
-        "threshold_sigmas": (point.threshold_code - point.last_low_code) * point.lsb_mv / point.sigma_mv,
+        "threshold_in_dac": codes_in_dac((point.offset_code, point.threshold_code)),
+        "threshold_rest_mv": margin.rest_mv,
+        "threshold_trip_mv": margin.trip_mv,
+        "threshold_gain": margin.gain,
+        "threshold_sigma_mv": margin.sigma_mv,
+        "threshold_sigmas": margin.sigmas,
         "fired_6fc": fired_6fc,
         "fired_10fc": fired_10fc,
         "stray_edges": report.stray_edges + large_report.stray_edges,

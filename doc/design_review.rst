@@ -121,7 +121,11 @@ Second review
      - Counting 5 sigma from the first code at which out is high leaves the threshold up to one
        LSB short of 5 sigma.
      - The threshold is counted from the last code at which out was still low.
-     - timing and channel: threshold_code; unit test of the rule. Fixed: threshold_five_sigma 5.36 to 7.21.
+     - timing and channel: threshold_code; unit test of the rule. timing: threshold_sigmas, the distance
+       from the resting sig minus thr to the rising trip, both found again by a current sweep into sig at
+       the threshold and operating hysteresis codes, over the input noise of a second .noise run there.
+       Fixed: threshold_five_sigma 6.11 at tt_1v20_27c and 5.71 at ss_1v14_50c (schematic, signoff sim of
+       the timing bench at those corners); the other corners were not run with this figure yet.
    * - S4
      - A total of three edges passes an injector of the wrong polarity, whose hit is missed and
        whose return fires.

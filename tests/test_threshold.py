@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from court.threshold import hysteresis, operating_hysteresis_code, state_change, threshold_code
+from court.threshold import (codes_in_dac, hysteresis, operating_hysteresis_code, rising_trip_from_rest, state_change,
+                             threshold_code, threshold_sigmas)
 
 
 def test_upward_offset_sweep():
@@ -69,3 +70,76 @@ def test_bad_sweeps_raise():
     x = np.linspace(-1, 1, 11)
     with pytest.raises(ValueError):
         hysteresis(x, np.zeros(11), x[::-1], np.zeros(11), 0.6, 0.05)
+
+
+def margin_sweep(rest=-3.0, trip=2.0, scale=0.5, start_high=False):
+    # sig - thr in mV against a current that moves it by scale mV a unit
+    current = np.arange(-4.0, 30.0, 0.25)
+    difference = rest + scale * current
+    out = np.where(difference > trip, 1.2, 0.0)
+    if start_high:
+        out[:] = 1.2
+    return current, difference, out
+
+
+def test_trip_and_rest_from_current_sweep():
+    rest, trip = rising_trip_from_rest(*margin_sweep(), 0.6)
+    assert rest == pytest.approx(-3.0, abs=1e-9)
+    assert trip == pytest.approx(2.0, abs=0.13)
+    assert threshold_sigmas(rest, trip, 1.0) == pytest.approx(5.0, abs=0.13)
+    assert threshold_sigmas(rest, trip, 0.5) == pytest.approx(10.0, abs=0.26)
+
+
+def test_trip_below_rest_reads_negative():
+    rest, trip = rising_trip_from_rest(*margin_sweep(rest=1.0, trip=0.5, start_high=False), 0.6)
+    assert threshold_sigmas(rest, trip, 1.0) < 0
+
+
+def test_out_high_at_rest_gives_no_margin():
+    rest, trip = rising_trip_from_rest(*margin_sweep(start_high=True), 0.6)
+    assert threshold_sigmas(rest, trip, 0.5) == 0
+
+
+def test_falling_output_is_no_trip():
+    current, difference, out = margin_sweep()
+    with pytest.raises(ValueError):
+        rising_trip_from_rest(current, difference, 1.2 - out, 0.6)
+
+
+@pytest.mark.parametrize("damage", ["no_zero", "jump", "nan", "short", "falling_current"])
+def test_bad_margin_sweeps_raise(damage):
+    current, difference, out = margin_sweep()
+    if damage == "no_zero":
+        current = current + 5.0
+    elif damage == "jump":
+        difference = difference.copy()
+        difference[10] = 50.0
+    elif damage == "nan":
+        difference = difference.copy()
+        difference[3] = np.nan
+    elif damage == "short":
+        out = out[:-1]
+    elif damage == "falling_current":
+        current = current[::-1]
+    with pytest.raises(ValueError):
+        rising_trip_from_rest(current, difference, out, 0.6)
+
+
+def test_margin_needs_usable_sigma():
+    for sigma in (0.0, -1.0, np.nan):
+        with pytest.raises(ValueError):
+            threshold_sigmas(-3.0, 2.0, sigma)
+    with pytest.raises(ValueError):
+        threshold_sigmas(np.nan, 2.0, 1.0)
+
+
+def test_codes_in_dac():
+    assert codes_in_dac((127, 131)) == 1
+    assert codes_in_dac((131, 127)) == 1
+    assert codes_in_dac((0, 255)) == 1
+    assert codes_in_dac((-1, 131)) == 0
+    assert codes_in_dac((131, 256)) == 0
+    assert codes_in_dac((256, 131)) == 0
+    for bad in ((), (12.5, 3), (None, 4)):
+        with pytest.raises((ValueError, TypeError)):
+            codes_in_dac(bad)
