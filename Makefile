@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v20_27c
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim test pytest signoff crossed clean
 
 sim:
 	signoff sim signoff/court.toml channel --corner $(CORNER)
@@ -21,6 +21,28 @@ signoff:
 	done
 
 test: pytest signoff
+
+# Crossed corners, outside sign-off. The channel runs go first because they are
+# the longest.
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_CORNERS := ss_bcs_1v14_m30c ss_1v14_m30c ff_bcs_1v14_50c ff_wcs_1v14_50c ss_bcs_1v26_50c ff_wcs_1v26_m30c
+CROSSED_BENCHES := startup preamp_loop hyst disc_gain dac dac_noise channel
+CROSSED_JOBS ?= 4
+CROSSED_DIR := build/crossed
+
+crossed:
+	rm -rf $(CROSSED_DIR)
+	mkdir -p $(CROSSED_DIR)
+	{ echo "date $$(date -u +%Y-%m-%d)"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
+	} > $(CROSSED_DIR)/run.txt
+	for bench in channel $(filter-out channel,$(CROSSED_BENCHES)); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSED_JOBS) -L 1 sh -c 'start=$$(date +%s); \
+	    signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $(CROSSED_DIR)/$$0/$$1 \
+	      > $(CROSSED_DIR)/$$0.$$1.log 2>&1; echo $$? > $(CROSSED_DIR)/$$0.$$1.rc; \
+	    echo "$$0 $$1: $$(( $$(date +%s) - start )) s"'
+	$(PYTHON) -m court.corners $(CROSSED_DIR) $(CROSSED_CONFIG) --benches $(CROSSED_BENCHES) \
+	  --corners $(CROSSED_CORNERS) --output doc/corners.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,206 @@
+"""Crossed-corner table for doc/corners.rst from the logs of `make crossed`."""
+
+import argparse
+import pathlib
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+
+VERDICT = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>[\w ]+?): (?P<value>\S+)"
+                     r"(?: [^(]*?)? \((?P<limit>[^()]+)\) at (?P<where>\S+)(?:;.*)?$")
+OTHER = re.compile(r"^row (?P<name>\w+), (?P<reason>.+)$")
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    samples: int = 0
+    unit: str = ""
+    minimum: float = None
+    maximum: float = None
+    corners: tuple = ()
+
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"at most {self.maximum:g}")
+        return ", ".join(parts) + (f" {self.unit}" if self.unit else "")
+
+
+@dataclass
+class Cell:
+    status: str
+    value: str = ""
+    netlist: str = ""
+    reason: str = ""
+
+    def missed(self):
+        return self.status != "met"
+
+    def text(self):
+        if self.status in ("met", "missed"):
+            return f"{self.value} {self.status}"
+        return f"{self.status} ({self.reason})"
+
+
+def config_rows(path, root=None):
+    """Spec rows of a configuration and its includes, in the order that they are read."""
+    path = pathlib.Path(path)
+    root = pathlib.Path(root) if root is not None else pathlib.Path.cwd()
+    rows = []
+    seen = set()
+
+    def read(file):
+        if file in seen:
+            raise ValueError(f"{file} is included twice")
+        seen.add(file)
+        if not file.is_file():
+            raise FileNotFoundError(f"no configuration {file}")
+        table = tomllib.loads(file.read_text())
+        included = table.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            read(root / name)
+        for row in table.get("spec", []):
+            bench, dot, _ = row["figure"].partition(".")
+            if not dot:
+                raise ValueError(f"row {row['name']} has no bench in its figure {row['figure']}")
+            rows.append(Row(row["name"], bench, row.get("samples", 0), row.get("unit", ""), row.get("min"),
+                            row.get("max"), tuple(row.get("corners", ()))))
+
+    read(path if path.is_absolute() else root / path)
+    return rows
+
+
+def parse_log(text, corner):
+    """Verdict of every row that one `signoff sim` run at one corner printed."""
+    cells = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = VERDICT.match(line)
+        if match:
+            if match["where"] != corner:
+                raise ValueError(f"row {match['name']} judged at {match['where']}, not at {corner}")
+            cells[match["name"]] = Cell(match["status"], match["value"], match["netlist"])
+            continue
+        other = OTHER.match(line)
+        if other is None or other["reason"].startswith(("met ", "missed ")):
+            raise ValueError(f"unreadable verdict: {line}")
+        cells[other["name"]] = Cell("crashed", reason=other["reason"].split(":")[0])
+    return cells
+
+
+def collect(folder, rows, benches, corners):
+    """Cells by row and corner. A run that left no verdict for a row is a crash, never a blank.
+
+    Rows under mismatch and rows that the specification holds at named corners only are
+    left out of the table.
+    """
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise FileNotFoundError(f"no run folder {folder}")
+    table = []
+    for bench in benches:
+        judged = [row for row in rows if row.bench == bench and not row.samples and not row.corners]
+        if not judged:
+            raise ValueError(f"no row without samples judges bench {bench}")
+        by_row = {row.name: {} for row in judged}
+        for corner in corners:
+            log = folder / f"{bench}.{corner}.log"
+            if log.is_file():
+                found = parse_log(log.read_text(errors="replace"), corner)
+                status = folder / f"{bench}.{corner}.rc"
+                code = status.read_text().strip() if status.is_file() else "unknown"
+                fallback = Cell("crashed", reason=f"no verdict, exit status {code}")
+            else:
+                found = {}
+                fallback = Cell("crashed", reason="not run")
+            unknown = set(found) - {row.name for row in rows}
+            if unknown:
+                raise ValueError(f"{log} judges rows that the configuration does not give: {sorted(unknown)}")
+            for row in judged:
+                by_row[row.name][corner] = found.get(row.name, fallback)
+        table += [(row, by_row[row.name]) for row in judged]
+    return table
+
+
+def read_run(folder):
+    path = pathlib.Path(folder) / "run.txt"
+    if not path.is_file():
+        raise FileNotFoundError(f"no run record {path}")
+    run = {}
+    for line in path.read_text().splitlines():
+        if line.strip():
+            key, _, value = line.partition(" ")
+            run[key] = value.strip()
+    for key in ("date", "commit"):
+        if not run.get(key):
+            raise ValueError(f"run record {path} has no {key}")
+    return run
+
+
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def document(table, run, corners, config):
+    netlists = sorted({cell.netlist for _, cells in table for cell in cells.values() if cell.netlist})
+    netlist = " and ".join(netlists) if netlists else "no netlist (every run crashed)"
+    results = [(row.name, corner, cells[corner]) for row, cells in table for corner in corners]
+    misses = [(name, corner, cell) for name, corner, cell in results if cell.missed()]
+
+    intro = (
+        "This page is generated by ``make crossed`` (court/corners.py) and is not part of sign-off. "
+        f"It comes from the run of {run['date']} on commit {run['commit']}, which simulated the {netlist} "
+        f"with ``signoff sim {config}``, one bench at one corner at a time, without mismatch.",
+        "Each corner crosses the MOS corner with the other resistor and capacitor corner, or with the "
+        "other end of the supply or temperature range, inside the ranges of the specification. A name "
+        "gives the MOS corner, the resistor, capacitor and HBT corner, the supply and the temperature "
+        "(m for minus). ss_1v14_m30c is the locked slow corner and stands here for reference.",
+        "A cell gives the figure and whether it met the row's limit. A run that crashed or printed no "
+        "verdict for a row counts as a miss. disc_gain_span runs at 1.14 V and -30 C at every corner, "
+        "as its row says. Rows held at named corners only, such as power, and rows under mismatch are "
+        "left out.",
+    )
+    lines = ["Crossed corners", "==============="]
+    for paragraph in intro:
+        lines += [""] + textwrap.wrap(paragraph, 100)
+    lines.append("")
+    lines += list_table([["row", "limit"] + corners]
+                        + [[row.name, row.limit()] + [cells[corner].text() for corner in corners]
+                           for row, cells in table])
+    lines.append("")
+    if misses:
+        lines += [f"{len(misses)} of {len(results)} results missed:", ""]
+        lines += [f"- {name} at {corner}: {cell.text()}" for name, corner, cell in misses]
+    else:
+        lines.append(f"All {len(results)} results met their limits.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run folder of `make crossed`")
+    parser.add_argument("config", help="the configuration that the run simulated")
+    parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+    rows = config_rows(arguments.config)
+    table = collect(arguments.folder, rows, arguments.benches, arguments.corners)
+    text = document(table, read_run(arguments.folder), arguments.corners, arguments.config)
+    pathlib.Path(arguments.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
