@@ -19,6 +19,16 @@ Cascode level did not track the input device
    cascode at its current density stacked on a 27 kOhm rhigh. The resistor's negative
    temperature coefficient gives the input device more Vds when cold.
 
+Start-up bench blind to the start-up circuit
+   With the start-up device removed, or with its pull-down gate moved from ``nb`` to
+   ``pb``, the start-up bench still passed at every corner it was run at (all five locked
+   corners without the device, tt_1v20_27c, ss_1v14_m30c and ff_1v26_50c with the moved
+   gate), because the supply ramp alone brings the core up in simulation. bias_startup
+   shows that the bias starts, not that its start-up works from the zero-current state, and
+   that stays open in signoff/pending. The planted circuit fault is therefore the slip of
+   the first core (the K = 4 device written as ``w=1u ng=4``), which fails bias_live_current
+   at every corner.
+
 Preamplifier and injector
 -------------------------
 
@@ -127,6 +137,12 @@ Code 3 ran off the end of the threshold sweep
    pair at L = 0.15 um keeps code 3 at 7.5 mV or less, and the sweeps are now scaled on
    sig minus thr.
 
+Hysteresis triangle narrow under mismatch
+   In 30 mismatch samples at tt the falling trip at code 0 reached -9.2 mV and code 3
+   reached 11.1 mV, so the first ±10 mV triangle of the hysteresis bench held by 0.8 mV.
+   The triangle now spans ±40 mV at the same 2.5 mV/us, which covers an offset up to the
+   offset row's 30 mV plus half of code 3. A run takes 23 s instead of 8 s.
+
 DAC
 ---
 
@@ -186,3 +202,19 @@ Channel transient slow when cold
    the sparse solver. Runs at 10, 20 and 40 ps moved no TOA or TOT by more than 1.3 ps; the
    channel bench steps at 20 ps and the timing bench, whose jitter uses the slope at the
    crossing, at 10 ps.
+
+Noise at the operating point above the procedure's
+   The threshold margin is now measured apart from the procedure, with a second .noise at
+   the threshold code and operating hysteresis code. There the input noise is 0.550 mV at
+   tt_1v20_27c and 0.571 mV at ss_1v14_50c, about 10% above the procedure's 0.499 and
+   0.525 mV at the centre code and hysteresis code 0, so the margin reads 6.11 and 5.71
+   sigma where the old figure gave 6.02 and 5.36. The cause of the difference was not
+   looked into. The threshold rule itself still uses the procedure's sigma.
+
+Offset spread narrower in the channel than in the hysteresis bench
+   Over 30 mismatch samples at tt the hysteresis bench gives an offset of -1.33 mV mean
+   and 2.25 mV sigma. In its first sample the threshold draws of the gain-stage pair alone
+   account for the shift from the nominal -0.54 mV. The five mismatch samples of the timing
+   bench put the centre of the code 0 trips at -0.65 to +0.65 mV only. The discriminator's
+   devices in the channel do carry their own draws (read with ngspice ``show`` from the
+   sample's netlist), and five samples are too few to say more, so this is not resolved.

@@ -101,6 +101,7 @@ with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest
 |---|---|
 | `make sim` | the channel bench at tt (`signoff sim`), `CORNER=...` for another corner |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make crossed` | the short benches at crossed corners (corners/crossed.toml), outside sign-off, into doc/corners.rst |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which also lists every
