@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 
 VERDICT = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>[\w ]+?): (?P<value>\S+)"
-                     r"(?: [^(]*?)? \((?P<limit>[^()]+)\) at (?P<where>\S+)(?:;.*)?$")
+                     r"(?: [^(]*?)? \((?P<limit>[^()]+)\) at (?P<where>\S+)(?P<at>(?: \w+=\S+)*)(?:;.*)?$")
 OTHER = re.compile(r"^row (?P<name>\w+), (?P<reason>.+)$")
 
 
@@ -38,6 +38,7 @@ class Cell:
     value: str = ""
     netlist: str = ""
     reason: str = ""
+    at: str = ""
 
     def missed(self):
         return self.status != "met"
@@ -86,7 +87,7 @@ def parse_log(text, corner):
         if match:
             if match["where"] != corner:
                 raise ValueError(f"row {match['name']} judged at {match['where']}, not at {corner}")
-            cells[match["name"]] = Cell(match["status"], match["value"], match["netlist"])
+            cells[match["name"]] = Cell(match["status"], match["value"], match["netlist"], at=match["at"].strip())
             continue
         other = OTHER.match(line)
         if other is None or other["reason"].startswith(("met ", "missed ")):

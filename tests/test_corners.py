@@ -30,6 +30,7 @@ def test_rows_follow_includes_and_skip_sampled_and_named_corners():
 def test_known_verdicts():
     found = cells()
     assert found["live", "cold"].text() == "10.587 met"
+    assert found["live", "cold"].at == "temp=-30 vdd=1.14"
     assert found["live", "hot"].text() == "24.542 missed"
     assert found["settle", "hot"].text() == "1000 missed"
     assert not found["settle", "cold"].missed()
