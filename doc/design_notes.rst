@@ -205,11 +205,22 @@ Channel transient slow when cold
 
 Noise at the operating point above the procedure's
    The threshold margin is now measured apart from the procedure, with a second .noise at
-   the threshold code and operating hysteresis code. There the input noise is 0.550 mV at
-   tt_1v20_27c and 0.571 mV at ss_1v14_50c, about 10% above the procedure's 0.499 and
-   0.525 mV at the centre code and hysteresis code 0, so the margin reads 6.11 and 5.71
-   sigma where the old figure gave 6.02 and 5.36. The cause of the difference was not
-   looked into. The threshold rule itself still uses the procedure's sigma.
+   the threshold code and operating hysteresis code. There the input noise is 7 to 11%
+   above the procedure's, which runs at the centre code and hysteresis code 0:
+
+   ============  ==============  ====================  ==============
+   corner        procedure (mV)  operating point (mV)  margin (sigma)
+   ============  ==============  ====================  ==============
+   tt_1v20_27c   0.499           0.550                 6.11
+   ss_1v14_m30c  0.461           0.495                 6.18
+   ss_1v14_50c   0.525           0.571                 5.71
+   ff_1v26_m30c  0.446           0.495                 6.79
+   ff_1v26_50c   0.512           0.566                 6.12
+   ============  ==============  ====================  ==============
+
+   The margin is the distance from the resting sig minus thr to the rising trip over the
+   second sigma. The cause of the higher noise was not looked into, and the threshold rule
+   itself still uses the procedure's sigma.
 
 Offset spread narrower in the channel than in the hysteresis bench
    Over 30 mismatch samples at tt the hysteresis bench gives an offset of -1.33 mV mean

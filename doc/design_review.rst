@@ -124,8 +124,8 @@ Second review
      - timing and channel: threshold_code; unit test of the rule. timing: threshold_sigmas, the distance
        from the resting sig minus thr to the rising trip, both found again by a current sweep into sig at
        the threshold and operating hysteresis codes, over the input noise of a second .noise run there.
-       Fixed: threshold_five_sigma 6.11 at tt_1v20_27c and 5.71 at ss_1v14_50c (schematic, signoff sim of
-       the timing bench at those corners); the other corners were not run with this figure yet.
+       Fixed: threshold_five_sigma 5.71 (ss_1v14_50c) to 6.79 (ff_1v26_m30c) over the five corners
+       (schematic, ``signoff sim`` of the timing bench at each corner on 2026-12-20).
    * - S4
      - A total of three edges passes an injector of the wrong polarity, whose hit is missed and
        whose return fires.
