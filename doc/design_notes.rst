@@ -224,8 +224,10 @@ Noise at the operating point above the procedure's
 
 Offset spread narrower in the channel than in the hysteresis bench
    Over 30 mismatch samples at tt the hysteresis bench gives an offset of -1.33 mV mean
-   and 2.25 mV sigma. In its first sample the threshold draws of the gain-stage pair alone
-   account for the shift from the nominal -0.54 mV. The five mismatch samples of the timing
-   bench put the centre of the code 0 trips at -0.65 to +0.65 mV only. The discriminator's
-   devices in the channel do carry their own draws (read with ngspice ``show`` from the
-   sample's netlist), and five samples are too few to say more, so this is not resolved.
+   and 2.25 mV sigma, while the five mismatch samples of the timing bench put the centre
+   of the code 0 trips at -0.65 to +0.65 mV only. The channel's discriminator does carry
+   its own draws (read with ngspice ``show`` from a sample's netlist), and it responds to
+   them as the lone discriminator does: 5 mV more threshold on the sig-side gain device
+   moved the channel's trip by 5.0 mV, and 5 mV on one comparator diode load moved it by
+   -0.50 mV in the channel and -0.60 mV in the hysteresis bench. The narrow spread of five
+   samples is therefore most likely chance, and the 30-sample figure is the one to use.
