@@ -19,6 +19,16 @@ Cascode level did not track the input device
    cascode at its current density stacked on a 27 kOhm rhigh. The resistor's negative
    temperature coefficient gives the input device more Vds when cold.
 
+Start-up bench blind to the start-up circuit
+   With the start-up device removed, or with its pull-down gate moved from ``nb`` to
+   ``pb``, the start-up bench still passed at every corner it was run at (all five locked
+   corners without the device, tt_1v20_27c, ss_1v14_m30c and ff_1v26_50c with the moved
+   gate), because the supply ramp alone brings the core up in simulation. bias_startup
+   shows that the bias starts, not that its start-up works from the zero-current state, and
+   that stays open in signoff/pending. The planted circuit fault is therefore the slip of
+   the first core (the K = 4 device written as ``w=1u ng=4``), which fails bias_live_current
+   at every corner.
+
 Preamplifier and injector
 -------------------------
 
@@ -126,6 +136,12 @@ Code 3 ran off the end of the threshold sweep
    the push through vmid, so sig minus thr covered only about -5.7 to +4.5 mV. The hyst1
    pair at L = 0.15 um keeps code 3 at 7.5 mV or less, and the sweeps are now scaled on
    sig minus thr.
+
+Hysteresis triangle narrow under mismatch
+   In 30 mismatch samples at tt the falling trip at code 0 reached -9.2 mV and code 3
+   reached 11.1 mV, so the first ±10 mV triangle of the hysteresis bench held by 0.8 mV.
+   The triangle now spans ±40 mV at the same 2.5 mV/us, which covers an offset up to the
+   offset row's 30 mV plus half of code 3. A run takes 23 s instead of 8 s.
 
 DAC
 ---
@@ -298,3 +314,32 @@ Supply steps need microsecond transients
    steps and the hit force short steps where the input moves fast. A run at a 1 ns maximum
    step at tt (code 131, hysteresis code 2, schematic) gave the same edges and moved no
    excursion by more than 0.01 mV, in 360 s.
+
+Noise at the operating point above the procedure's
+   The threshold margin is now measured apart from the procedure, with a second .noise at
+   the threshold code and operating hysteresis code. There the input noise is 7 to 11%
+   above the procedure's, which runs at the centre code and hysteresis code 0:
+
+   ============  ==============  ====================  ==============
+   corner        procedure (mV)  operating point (mV)  margin (sigma)
+   ============  ==============  ====================  ==============
+   tt_1v20_27c   0.499           0.550                 6.11
+   ss_1v14_m30c  0.461           0.495                 6.18
+   ss_1v14_50c   0.525           0.571                 5.71
+   ff_1v26_m30c  0.446           0.495                 6.79
+   ff_1v26_50c   0.512           0.566                 6.12
+   ============  ==============  ====================  ==============
+
+   The margin is the distance from the resting sig minus thr to the rising trip over the
+   second sigma. The cause of the higher noise was not looked into, and the threshold rule
+   itself still uses the procedure's sigma.
+
+Offset spread narrower in the channel than in the hysteresis bench
+   Over 30 mismatch samples at tt the hysteresis bench gives an offset of -1.33 mV mean
+   and 2.25 mV sigma, while the five mismatch samples of the timing bench put the centre
+   of the code 0 trips at -0.65 to +0.65 mV only. The channel's discriminator does carry
+   its own draws (read with ngspice ``show`` from a sample's netlist), and it responds to
+   them as the lone discriminator does: 5 mV more threshold on the sig-side gain device
+   moved the channel's trip by 5.0 mV, and 5 mV on one comparator diode load moved it by
+   -0.50 mV in the channel and -0.60 mV in the hysteresis bench. The narrow spread of five
+   samples is therefore most likely chance, and the 30-sample figure is the one to use.
