@@ -23,11 +23,14 @@ Start-up bench blind to the start-up circuit
    With the start-up device removed, or with its pull-down gate moved from ``nb`` to
    ``pb``, the start-up bench still passed at every corner it was run at (all five locked
    corners without the device, tt_1v20_27c, ss_1v14_m30c and ff_1v26_50c with the moved
-   gate), because the supply ramp alone brings the core up in simulation. bias_startup
-   shows that the bias starts, not that its start-up works from the zero-current state, and
-   that stays open in signoff/pending. The planted circuit fault is therefore the slip of
-   the first core (the K = 4 device written as ``w=1u ng=4``), which fails bias_live_current
-   at every corner.
+   gate), because the supply ramp alone brings the core up in simulation. The planted
+   circuit fault is therefore the slip of the first core (the K = 4 device written as
+   ``w=1u ng=4``), which fails bias_live_current at every corner. The bench now has a third
+   case, with the supply up and the core clamped in its zero-current state by two bench
+   devices on ``nb`` and ``pb`` until 1 us. With the start-up device (xm9) removed that case
+   never starts at tt_1v20_27c and ss_1v14_m30c, so bias_startup fails there. At
+   ff_1v26_50c leakage starts the core 7.5 us after release even without it. With xm9 in
+   place it settles 0.28 us after release at tt.
 
 Preamplifier and injector
 -------------------------

@@ -13,11 +13,15 @@ ctimer since_us vss 1p
 rtimer since_us vss 1t
 
 * The delay after the ramp is picked by the ramp length, so a fast and a slow
-* ramp can be given different start-up times.
+* ramp can be given different start-up times. With the supply up from the start
+* (no ramp at all) the delay counts from t = 0, since the timer's operating point
+* is then already full, and the operating point itself is the live state.
 bdelay delay_us vss v = v(ramp_us) < 10 ? {delay_fast_us} : {delay_slow_us}
-bon on vss v = 0.5 * (1 + tanh((v(since_us) - v(delay_us)) / 0.02))
+bramped on_ramped vss v = 0.5 * (1 + tanh((v(since_us) - v(delay_us)) / 0.02))
 + - 0.5 * (1 + tanh((v(since_us) - {dropout_start_us}) / 0.02))
 + + 0.5 * (1 + tanh((v(since_us) - {dropout_end_us}) / 0.02))
+bup on_up vss v = time <= 0 ? 1 : 0.5 * (1 + tanh((time * 1e6 - {delay_zero_us}) / 0.02))
+bon on vss v = v(ramp_us) < 0.001 ? v(on_up) : v(on_ramped)
 
 * reference into a diode of the bench's mirror size
 bref vdd nb i = {current} * v(on)
