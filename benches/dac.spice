@@ -34,7 +34,7 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd 0 court_dac
 xinput 0 thr 0 0 sg13_lv_nmos w=2.6u l=0.5u
 
 * preamplifier coupling network on vmid
-xrb vmid sig 0 rhigh w=0.5u l=740u
+xrb vmid sig 0 rhigh w=0.5u l=1480u
 xcc sig 0 cap_cmim w=45u l=45u
 
 .control

@@ -29,7 +29,7 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd 0 court_dac
 
 * discriminator, sig held at vmid through the preamplifier's coupling network
 xdisc sig thr hyst0 hyst1 nb out vdd 0 court_disc
-xrb vmid sig 0 rhigh w=0.5u l=740u
+xrb vmid sig 0 rhigh w=0.5u l=1480u
 xcc sig 0 cap_cmim w=45u l=45u
 vhyst0 hystsrc0 0 0
 vhyst1 hystsrc1 0 0

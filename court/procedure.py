@@ -27,6 +27,8 @@ FINE_STEP = 0.1e-3
 CODE_MARGIN = 6
 NOISE_BAND = (1e3, 10e9)
 NOISE_BACKOFF = 3e-3
+# about 100 mV through the coupling resistor, well inside the input pair's range
+PUSH = 2e-8
 
 
 @dataclass
@@ -111,7 +113,7 @@ alter vcode dc = {CENTRE_CODE}
 op
 echo "sig_rest = $&v({SIG})"
 echo "thr_centre = $&v({THR})"
-alter ihyst dc = 1e-7
+alter ihyst dc = {PUSH:g}
 op
 echo "sig_pushed = $&v({SIG})"
 echo "thr_pushed = $&v({THR})"
@@ -120,7 +122,7 @@ alter ihyst dc = 0
     figures = ngspice.run(deck + control(body), folder, "locate",
                           required=("thr_low", "thr_high", "sig_rest", "thr_centre", "sig_pushed", "thr_pushed"))
     # thr follows part of the push through vmid, so the sweeps are scaled on sig - thr
-    rsig = ((figures["sig_pushed"] - figures["thr_pushed"]) - (figures["sig_rest"] - figures["thr_centre"])) / 1e-7
+    rsig = ((figures["sig_pushed"] - figures["thr_pushed"]) - (figures["sig_rest"] - figures["thr_centre"])) / PUSH
     if not rsig > 1e3:
         raise ngspice.SpiceError(f"sig - thr moves {rsig:g} V/A with the current into sig, not as through a bias resistor")
     lsb = (figures["thr_high"] - figures["thr_low"]) / (high - low)

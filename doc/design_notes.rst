@@ -228,10 +228,10 @@ Phase margin after the load change
 Threshold and signal filtered differently
    sig followed a supply step through Rb and Cc (about 274 ns) and thr through the switch
    tree, 51 kOhm and 3 pF (about 0.8 us), so a 10 mV step left sig minus thr 2 to 5 mV off
-   its rest for half a microsecond. The threshold filter is now the same 2.4 MOhm rhigh
+   its rest for half a microsecond. The threshold filter is now the same rhigh
    and 3 pF cap_cmim as the coupling. The switch tree alone is 108 to 310 kOhm over the
    corners (an .op of the DAC at code 131), which would have left the two time constants
-   up to 12% apart, so ``vmid`` now leaves the string through eight series PMOS that copy
+   up to 12% apart with 2.4 MOhm, so ``vmid`` now leaves the string through eight series PMOS that copy
    the selected path of the tree. A 10 mV step now leaves 0.32 to 0.39 mV at tt,
    ss_1v14_m30c and ff_1v26_50c, and most of that is the preamplifier's own DC shift of
    0.52 mV per 10 mV, passed by the coupling.
@@ -245,8 +245,11 @@ Replica switches drawn with gate and drain swapped
 Baseline moved by every hit
    With a 274 ns coupling, a 60 fC hit undershot by about Q times Rf over the time
    constant and a 6 fC hit 50 ns later came 108 to 112 ps late. The coupling time constant
-   is now about 8 us (2.4 MOhm rhigh with the 3 pF Cc), which leaves 0.14 mV of
-   undershoot and 4 to 6 ps at tt, ss_1v14_m30c and ff_1v26_50c.
+   went to about 8 us first (2.4 MOhm rhigh with the 3 pF Cc), which left 0.14 mV of
+   undershoot. On the extracted discriminator that still gave 5.5 to 8.5 ps over the
+   locked corners, 8.5 ps at ff_1v26_50c, where rhigh is lowest. Both resistors are now
+   4.8 MOhm (about 16 us), which halved the delay in a schematic run at ff_1v26_50c
+   (5.5 to 2.8 ps). Each is a 0.5 um rhigh bar 1480 um long, folded in layout.
 
 Comparator flips kicked the bias
    With the longer coupling, the first of four 10 fC hits still came 6 to 8 ps later than

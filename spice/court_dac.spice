@@ -121,9 +121,9 @@ xsel g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 tap
 + d4 d5 d6 d7 d4b d5b d6b d7b vdd court_dac_mux16
 
 * output filter
-xrf tap thr vss rhigh w=0.5u l=740u
+xrf tap thr vss rhigh w=0.5u l=1480u
 xcf thr vss cap_cmim w=45u l=45u
-* The same 2.4 MOhm and 3 pF as the preamplifier's Rb and Cc, so thr follows
+* The same 4.8 MOhm and 3 pF as the preamplifier's Rb and Cc, so thr follows
 * the supply with the time constant of sig. The 3 pF also holds kT/C at
 * 37 uV rms and takes the comparator's kickback.
 

@@ -44,8 +44,8 @@ xm8 out pg vdd vdd sg13_lv_pmos w=94.5u l=0.25u ng=54
 * output coupling
 xcc sig out cap_cmim w=45u l=45u
 * 3 pF, more than ten times the discriminator input (0.2 pF)
-xrb sig vmid vss rhigh w=0.5u l=740u
-* 2.4 MOhm, about 8 us with Cc, so a 60 fC hit leaves under 0.2 mV of undershoot.
+xrb sig vmid vss rhigh w=0.5u l=1480u
+* 4.8 MOhm, about 16 us with Cc, so a 60 fC hit leaves under 0.1 mV of undershoot.
 * court_dac filters thr with the same resistor and capacitor, and vmid
 * comes through a replica of its switch tree, so a supply step reaches sig
 * and thr alike.
