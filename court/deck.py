@@ -9,6 +9,10 @@ GAIN_OUT_PLUS = "xchan.xdisc.gp"
 GAIN_OUT_MINUS = "xchan.xdisc.gn"
 SIG = "xchan.sig"
 THR = "xchan.thr"
+# DC returns of sig and thr, beside their coupling and filter resistors
+MID = "xchan.xdac.mid"
+TAP = "xchan.xdac.tap"
+DC_AID_OHM = 20e3
 INJ_CHARGE_VOLTS = 0.2
 
 
@@ -33,7 +37,7 @@ class Corner:
 
 
 def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(), sensor_pf=3.0, klu=True,
-                    supply="{vdd}"):
+                    supply="{vdd}", dc_aid=False):
     """The channel with its bench sensor, drivers and output load.
 
     hits are (charge in C, start in s) from the sensor; injections are (rise, fall) times
@@ -83,4 +87,11 @@ def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(),
         lines.append("vinjpulse inj_drive 0 0")
     lines.append("rinj inj_drive inj 50")
     lines.append("ihyst 0 " + SIG + " dc 0 ac 1")
+    if dc_aid:
+        # sig and thr hang on 4.8 MOhm, where a DC sweep with KLU let thr converge 0.4 V
+        # off at a flip of the comparator. No DC current flows in those resistors, so a
+        # bench resistor beside each changes no operating point and no trip in sig - thr,
+        # only the scale of the swept current. Only DC and .ac sessions may use it.
+        lines.append(f"rdcaidsig {SIG} {MID} {DC_AID_OHM:g}")
+        lines.append(f"rdcaidthr {THR} {TAP} {DC_AID_OHM:g}")
     return "\n".join(lines) + "\n"

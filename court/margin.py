@@ -35,7 +35,8 @@ def threshold_margin(corner, folder, point):
     below = round(BELOW_REST / STEP)
     above = round((expected + PAST_TRIP) / STEP)
 
-    deck = channel_netlist(corner, code=point.threshold_code, hyst_code=point.hyst_code, inj_enable=False)
+    deck = channel_netlist(corner, code=point.threshold_code, hyst_code=point.hyst_code, inj_enable=False,
+                           dc_aid=True)
     body = f"""
 save v(out) v({SIG}) v({THR}) v({GAIN_OUT_PLUS}) v({GAIN_OUT_MINUS})
 dc ihyst {-below * step:.6e} {above * step:.6e} {step:.6e}

@@ -27,8 +27,10 @@ FINE_STEP = 0.1e-3
 CODE_MARGIN = 6
 NOISE_BAND = (1e3, 10e9)
 NOISE_BACKOFF = 3e-3
-# about 100 mV through the coupling resistor, well inside the input pair's range
-PUSH = 2e-8
+# about 20 mV through the DC aid beside the coupling resistor
+PUSH = 1e-6
+# about 10 mV through the coupling resistor alone
+PLAIN_PUSH = 2e-9
 
 
 @dataclass
@@ -98,7 +100,7 @@ def read_sweep(folder, name):
 
 def locate(corner, folder):
     """DAC step, sig's resistance to its baseline and a coarse trip at the centre code."""
-    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False)
+    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False, dc_aid=True)
     low, high = LSB_CODES
     step = COARSE_STEP
     body = f"""
@@ -129,18 +131,38 @@ alter ihyst dc = 0
     if not lsb > 0:
         raise ngspice.SpiceError(f"DAC step {lsb:g} V is not positive")
     span = COARSE_SPAN / rsig
-    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False)
+    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False, dc_aid=True)
     body = "save v(out) v({0}) v({1})\n".format(SIG, THR) + sweep_commands("coarse", -span, span, step / rsig)
     body += 'echo "coarse_done = 1"\n'
     ngspice.run(deck + control(body), folder, "coarse", required=("coarse_done",))
     coarse = read_sweep(folder, "coarse")
     trip_current = trip_point(coarse["i-sweep"], coarse["v(out)"], corner.vdd / 2, rising_out=True)
-    return figures, rsig, lsb, trip_current
+    return figures, rsig, plain_resistance(corner, folder), lsb, trip_current
 
 
-def characterise(corner, folder, rsig, centre_current):
-    """Hysteresis of every code around the trip, then gain and noise at the balance."""
+def plain_resistance(corner, folder):
+    """sig - thr per ampere into sig without the DC aid, for the .noise sessions."""
     deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False)
+    body = f"""
+save v({SIG}) v({THR})
+op
+let rest = v({SIG}) - v({THR})
+echo "plain_rest = $&rest"
+alter ihyst dc = {PLAIN_PUSH:g}
+op
+let pushed = v({SIG}) - v({THR})
+echo "plain_pushed = $&pushed"
+"""
+    figures = ngspice.run(deck + control(body), folder, "plain", required=("plain_rest", "plain_pushed"))
+    resistance = (figures["plain_pushed"] - figures["plain_rest"]) / PLAIN_PUSH
+    if not resistance > 1e5:
+        raise ngspice.SpiceError(f"sig - thr moves {resistance:g} V/A without the DC aid, not as through Rb")
+    return resistance
+
+
+def characterise(corner, folder, rsig, centre_current, noise_current):
+    """Hysteresis of every code around the trip, then gain and noise at the balance."""
+    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False, dc_aid=True)
     span = FINE_SPAN / rsig
     step = FINE_STEP / rsig
     body = f"save v(out) v({SIG}) v({THR}) v({GAIN_OUT_PLUS}) v({GAIN_OUT_MINUS})\n"
@@ -155,7 +177,7 @@ let gain = abs(v({GAIN_OUT_PLUS}) - v({GAIN_OUT_MINUS})) / abs(v({SIG}) - v({THR
 echo "gain = $&gain"
 """
     figures = ngspice.run(deck + control(body), folder, "characterise", required=("gain",))
-    gain_noise = gain_stage_noise(corner, folder, "noise", centre_current - NOISE_BACKOFF / rsig)
+    gain_noise = gain_stage_noise(corner, folder, "noise", noise_current)
     gain = figures["gain"]
     if not gain > 1:
         raise ngspice.SpiceError(f"gain-stage gain {gain} is not an amplifier's")
@@ -172,7 +194,8 @@ echo "gain = $&gain"
 
 def trim(corner, folder, predicted_offset, predicted_trip, hyst_code):
     """Directional code sweeps: up at hysteresis code 0 for the offset, down at the operating code."""
-    deck = channel_netlist(corner, code=predicted_offset - CODE_MARGIN, hyst_code=0, inj_enable=False)
+    deck = channel_netlist(corner, code=predicted_offset - CODE_MARGIN, hyst_code=0, inj_enable=False,
+                           dc_aid=True)
     up = (predicted_offset - CODE_MARGIN, predicted_offset + CODE_MARGIN)
     down = (predicted_trip + CODE_MARGIN, predicted_trip - CODE_MARGIN)
     for first, last in (up, down):
@@ -198,8 +221,10 @@ echo "trim_done = 1"
 
 
 def operating_point(corner, folder):
-    levels, rsig, lsb, trip_current = locate(corner, folder)
-    gain, gain_noise, trips = characterise(corner, folder, rsig, trip_current)
+    levels, rsig, rsig_plain, lsb, trip_current = locate(corner, folder)
+    # the .noise sessions run without the DC aid, so their hold current is scaled to Rb
+    noise_current = (trip_current * rsig - NOISE_BACKOFF) / rsig_plain
+    gain, gain_noise, trips = characterise(corner, folder, rsig, trip_current, noise_current)
     sigma_mv = gain_noise / gain * 1e3
     hysteresis_mv = {code: value[2] * 1e3 for code, value in trips.items()}
     hyst_code = operating_hysteresis_code(hysteresis_mv, sigma_mv)
@@ -217,7 +242,7 @@ def operating_point(corner, folder):
         gain=gain,
         gain_noise_mv=gain_noise * 1e3,
         sigma_mv=sigma_mv,
-        noise_current=trip_current - NOISE_BACKOFF / rsig,
+        noise_current=noise_current,
         hysteresis_mv=hysteresis_mv,
         hyst_code=hyst_code,
         last_low_code=last_low,
