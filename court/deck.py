@@ -52,7 +52,7 @@ def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(),
         f".include {project_root() / 'spice' / 'court_channel.spice'}",
         f".include {project_root() / 'benches' / 'sensor.spice'}",
         ".include sg13g2_stdcell.spice",
-        ".options method=gear reltol=1e-4 itl1=300 itl2=200" + (" klu" if klu else ""),
+        f".options method=gear reltol={1e-5 if dc_aid else 1e-4:g} itl1=300 itl2=200" + (" klu" if klu else ""),
         "",
         f"vsupply vdd 0 {supply}",
         "vlogic vlogic 0 {vdd}",
@@ -91,7 +91,8 @@ def channel_netlist(corner, code, hyst_code, inj_enable, hits=(), injections=(),
         # sig and thr hang on 4.8 MOhm, where a DC sweep with KLU let thr converge 0.4 V
         # off at a flip of the comparator. No DC current flows in those resistors, so a
         # bench resistor beside each changes no operating point and no trip in sig - thr,
-        # only the scale of the swept current. Only DC and .ac sessions may use it.
+        # only the scale of the swept current. Only DC and .ac sessions may use it. They also
+        # solve to a reltol of 1e-5, since 1e-4 (80 uV at 0.8 V) let a 0.1 mV step run back.
         lines.append(f"rdcaidsig {SIG} {MID} {DC_AID_OHM:g}")
         lines.append(f"rdcaidthr {THR} {TAP} {DC_AID_OHM:g}")
     return "\n".join(lines) + "\n"

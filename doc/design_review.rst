@@ -161,7 +161,8 @@ as the plan, and the cases below are those that the change raised.
        and thr a little, and supply noise reaches thr in proportion to the code. The
        timing bench measures the trip with the real vmid, and the channel bench sees any
        false pulse that this causes.
-     - dac, dac_noise, channel: met at every corner. Supply noise is not simulated (open).
+     - dac, dac_noise, channel: met at every corner. Supply steps were simulated at review and
+       failed (F2 below); mended, and covered by the supply rows.
    * - C2
      - The preamplifier's PMOS load is a second input device above 180 kHz, with Rf raised
        to 20 kOhm, because the first cut's pulse was half the plan's and missed the fixed
@@ -170,8 +171,8 @@ as the plan, and the cases below are those that the change raised.
        180 kHz modulates the load current into the output. The bias noise is still
        filtered below 180 kHz, and the load keeps 118 mV of saturation margin at ss,
        -30 C with 20 fC and 5 uA of leakage.
-     - preamp_stability, timing, channel: met at every corner. Supply rejection is not
-       simulated (open).
+     - preamp_stability, timing, channel: met at every corner. Supply steps were simulated at
+       review and fired the channel (F1 below); the load gate is now filtered to vdd.
    * - C3
      - The channel bench is a command bench rather than a plain deck, because the second
        review asks it to repeat the three hits at the operating threshold, which needs the
@@ -180,3 +181,54 @@ as the plan, and the cases below are those that the change raised.
        flips. A sweep whose input does not move steadily, or that gives a hysteresis below
        minus its resolution, now fails the bench instead of choosing a code.
      - Unit tests of the hysteresis check; channel and timing at every corner.
+
+Review of the changes
+---------------------
+
+A third reading went through the netlists after C1 and C2 and ran its cases as channel
+transients at the operating threshold. F1 to F3 were confirmed at tt_1v20_27c, ss_1v14_m30c and
+ff_1v26_50c on the schematic. Each fix is kept as rows of the project's own configuration, held
+at every corner at the operating threshold and hysteresis code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by, status
+   * - F1
+     - The load's gate followed ``in`` through 5 pF, so its Vsg was vdd minus v(in) and a
+       supply step acted as input charge. A 2 mV step with a 1 ns edge moved sig minus thr by
+       11 to 13 mV (1.2 fC/mV) and fired ``out``.
+     - B
+     - The load gate's filter capacitor (5 pF, 3,364 um2) goes to vdd, so the load is a
+       current source above 180 kHz. Cf went from 6 to 27 fF for the phase margin.
+     - channel: supply_fast_edges, with fC/mV and the excursion printed. F1_STATUS
+   * - F2
+     - thr followed a supply step through the switch tree, 51 kOhm and 3 pF (0.8 us), sig
+       through Rb and Cc (274 ns). A 10 mV step left sig minus thr 2.2 to 5.4 mV off its rest
+       for half a microsecond.
+     - B
+     - thr is filtered by the same 4.8 MOhm rhigh and 3 pF cap_cmim (2,025 um2) as sig's
+       coupling, and ``vmid`` leaves the string through a replica of the tree's switch path,
+       so both time constants match at every corner.
+     - channel: supply_slow_edges, supply_slow_excursion; vdd to sig minus thr printed at 1, 10
+       and 100 MHz. F2_STATUS
+   * - F3
+     - The coupling undershot by Q times Rf over 274 ns after every hit. A 6 fC hit 50 ns
+       after 60 fC came 108 to 112 ps late, and the fourth of four 10 fC hits 25 ns apart
+       36 to 40 ps late.
+     - B
+     - Coupling of about 16 us (4.8 MOhm with the 3 pF Cc). A 2 pF cap_cmim (1,296 um2) on
+       ``nb`` stops the comparator's kick on the bias from moving the next hit.
+     - timing: baseline_after_large, baseline_train. F3_STATUS
+   * - F4
+     - threshold_five_sigma printed ceil(5 sigma / LSB) LSB / sigma, at least 5 for any sigma.
+     - M
+     - The figure is now measured apart from the rule: the rising trip at the threshold and
+       hysteresis codes found again by a current sweep, over the noise of a second .noise run
+       there.
+     - timing: threshold_five_sigma, and the unit test of the rule. F4_STATUS

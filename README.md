@@ -25,18 +25,21 @@ sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -30 to +50 C), from hand-written SPICE.
 ```
 
 The sensor pulls electrons out of `in`, and the cascoded common-source preamplifier with a
-20 kOhm feedback resistor turns the charge into a positive pulse of about 47 mV at 10 fC.
-Its PMOS load doubles as a second input device: the load gate follows `in` through 5 pF
-above about 180 kHz and is held by a filtered diode below, so the load adds its gm at no
-extra current. A 3 pF coupling capacitor and a 59 kOhm resistor to `vmid` put the pulse on
-the DAC's centre level, so the threshold is `(code - 128)` steps of about 1 mV above the
-baseline whatever the preamplifier's DC level does. The DAC is a string of 256 rppd units
-fed by resistors from the rails, so one step is vdd/1200 and `vmid` rests at 2/3 vdd.
-The discriminator amplifies the difference in an NMOS gain stage, decides in a comparator
-whose cross-coupled loads give a hysteresis set by `hyst[1:0]`, and drives `out` through a
-buffer. `inj` with `inj_en` high injects 50 fF times `vinj` (10 fC at 0.2 V) for
-calibration. The bias block is a constant-gm beta multiplier, so gains set by gm times a
-resistor hold over the corners.
+20 kOhm feedback resistor turns the charge into a positive pulse of about 48 mV at 10 fC.
+Its PMOS load is a current source whose gate is filtered to vdd, so a supply step leaves the
+load current alone. A 3 pF coupling capacitor and a 4.8 MOhm resistor to `vmid` put the
+pulse on the DAC's centre level with a time constant of about 16 us, so the threshold is
+`(code - 128)` steps of about 1 mV above the baseline whatever the preamplifier's DC level
+does, and a 60 fC hit leaves under 0.1 mV of undershoot. The DAC is a string of 256 rppd
+units fed by resistors from the rails, so one step is vdd/1200 and `vmid` rests at 2/3 vdd.
+Its output filter uses the same 4.8 MOhm and 3 pF as the coupling, and `vmid` leaves the
+string through a replica of the switch tree's path, so a supply step reaches `sig` and `thr`
+alike and cancels at the discriminator. The discriminator amplifies the difference in an NMOS
+gain stage, decides in a comparator whose cross-coupled loads give a hysteresis set by
+`hyst[1:0]`, and drives `out` through a buffer. `inj` with `inj_en` high injects 50 fF times
+`vinj` (10 fC at 0.2 V) for calibration. The bias block is a constant-gm beta multiplier, so
+gains set by gm times a resistor hold over the corners, and its `nb` line carries 2 pF so that
+the comparator's flips do not disturb the bias of the next hit.
 
 ## Results
 
