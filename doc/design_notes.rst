@@ -264,9 +264,15 @@ Hysteresis sweeps ran backwards
    with "the input of the upward sweep does not rise at every point". Three points of the
    code 2 sweep, far from the trip, stepped back by about 10 uV where the sweep steps by
    0.1 mV, within the reltol of 1e-4 at 0.76 V. A reltol of 1e-5 made those steps clean
-   but let the code 0 sweep at tt converge to a false solution 179 mV off at the flip.
-   The sweeps stay at 1e-4, and the check lets a step back through when it is under half
-   the sweep's step, while a false solution still fails the bench.
+   but let the code 0 sweep at tt converge to a false solution 179 mV off at the flip, and
+   at 4.8 MOhm a mismatch sample put thr 0.4 V off at a flip and a sweep at ff_1v26_50c
+   stopped with "timestep too small". sig and thr hang on 4.8 MOhm, so a DC solution there
+   is ill-conditioned. The DC sessions of the procedure now add a bench resistor of 20 kOhm
+   beside each of the two (sig to the string's centre, thr to the tree's output), which
+   carries no current at rest and so moves no operating point and no trip in sig minus thr,
+   and solve to a reltol of 1e-5. The .noise and transient sessions run without it, with
+   their hold current scaled to the plain coupling. The check of the sweeps still fails a
+   step back of more than half the sweep's step.
 
 Discriminator layout
 --------------------
