@@ -7,7 +7,9 @@ from court import ngspice
 from court.deck import channel_netlist
 from court.measure import arrival
 
-MAX_STEP = 10e-12
+# Each figure is a difference of two arrivals at the same step, and 10, 20 and 40 ps steps
+# moved no arrival by more than 1.3 ps, so 20 ps serves and halves the run.
+MAX_STEP = 20e-12
 ARRIVAL_WINDOW = 6e-9
 
 
