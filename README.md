@@ -90,9 +90,18 @@ to 0.53 mV over the corners, an offset before trim of about one DAC step, hyster
 | court_inj | spice/court_inj.spice | 0 static |
 
 spice/court_channel.spice places the five blocks with estimated wire loads between them. The
-benches are in benches/ (ngspice decks) and court/ (the command benches `channel` and
-`timing`, and the measurement code that they use). doc/design_review.rst holds the review
-of the plan and doc/design_notes.rst the failures met while designing.
+discriminator is drawn by layout/court_disc.py (50.1 x 49.2 um, doc/court_disc_layout.png),
+clean in the kit's DRC and matched in LVS by signoff/court_disc.toml, and every bench that
+uses it simulates its extracted netlist (capacitance only). The other four blocks are
+schematics. The benches are in benches/ (ngspice decks) and court/ (the command benches
+`channel` and `timing`, and the measurement code that they use). doc/design_review.rst holds
+the reviews of the plan and of the changes, doc/design_notes.rst the failures met while
+designing, and doc/corners.rst the short benches at crossed corners.
+
+The kit capacitors that keep the supply and the hits out of the threshold comparison sit
+inside the cells: the load gate's 5 pF (58 x 58 um) in court_preamp, the threshold filter's
+3 pF (45 x 45 um) in court_dac beside the 3 pF coupling capacitor of court_preamp, and 2 pF
+(36 x 36 um) on `nb` in court_bias.
 
 ## Running
 
