@@ -63,6 +63,12 @@ def test_document_names_run_and_lists_every_miss():
         assert line.strip() != "-", "a blank cell"
 
 
+def test_document_names_the_extracted_cells_by_bench():
+    text = document(table(), read_run(CROSSED), CORNERS, CONFIG, {"hyst": "extracted court_disc", "startup": "schematic"})
+    assert "the extracted court_disc in hyst" in " ".join(text.split())
+    assert "the schematic of every other block" in " ".join(text.split())
+
+
 @pytest.mark.parametrize("name", ["garbled.log", "stranger.log"])
 def test_unreadable_logs_fail(tmp_path, name):
     shutil.copytree(CROSSED, tmp_path, dirs_exist_ok=True)
