@@ -355,3 +355,13 @@ Offset spread narrower in the channel than in the hysteresis bench
    moved the channel's trip by 5.0 mV, and 5 mV on one comparator diode load moved it by
    -0.50 mV in the channel and -0.60 mV in the hysteresis bench. The narrow spread of five
    samples is therefore most likely chance, and the 30-sample figure is the one to use.
+
+Sign-off run past 30 minutes
+   The CI run of commit 39bda83 took 47 minutes on 8 cores, 42 of them in signoff/court.toml,
+   against an aim of 30. The corner runs of every bench were done after 18 minutes, the 30
+   hysteresis samples after 30, and the five timing mismatch samples, about 9 minutes each,
+   started only then. signoff appears to start the sample runs in the order of their rows, so
+   the timing rows with samples now stand before the hysteresis rows, and the baseline
+   transients step at 20 ps, which halves them. Neither change has been timed in a whole run
+   yet.
+

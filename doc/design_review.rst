@@ -25,12 +25,12 @@ Severity B blocks a binding row, M degrades margin.
        sigma gives 45 ps of jitter.
      - B
      - Amplitude taken from Q times Rf, input sigma budgeted at 0.8 mV at the worst corner.
-     - timing: jitter_10fc_ps and sigma_mv at every corner. Met: jitter_10fc 11.3 to 16.0 ps, sigma_mv 0.45 to 0.53 mV over the corners (sign-off run of 2026-12-19, schematic).
+     - timing: jitter_10fc_ps and sigma_mv at every corner. Met: jitter_10fc 17.7 to 23.6 ps, sigma_mv 0.48 to 0.55 mV over the corners (CI run of commit 39bda83 on 2026-12-20, extracted discriminator).
    * - R2
      - A load gate shared with a 50 uA bias multiplies the bias noise into the 600 uA branch.
      - B
      - The load gate is filtered inside court_preamp, and court_bias is in every .noise.
-     - timing: sigma_mv with court_bias in the netlist. Met: court_bias is in every channel netlist and .noise. The load gate is now driven from the input above 180 kHz (see Changes to the plan).
+     - timing: sigma_mv with court_bias in the netlist. Met: court_bias is in every channel netlist and .noise. The load gate is filtered to vdd inside court_preamp (see F1).
    * - R3
      - A 5 sigma threshold with code-3 hysteresis puts the release level below the baseline, so
        out can start high and never fall.
@@ -50,12 +50,12 @@ Severity B blocks a binding row, M degrades margin.
      - M
      - Cc at least ten times the capacitance at sig, Rb for 200 ns, gain pair at L of 0.5 um or
        less.
-     - preamp_loop with court_disc on sig; channel TOA. Met: Cc = 3 pF against about 0.2 pF at sig; preamp_stability 76.4 deg or more with court_disc on sig.
+     - preamp_loop with court_disc on sig; channel TOA. Met: Cc = 3 pF against about 0.2 pF at sig; preamp_stability 73.3 deg or more with court_disc on sig (CI run of commit 39bda83 on 2026-12-20, extracted discriminator).
    * - R6
      - At 45 to 55 deg the injection return and a 20 fC hit ring above a 7.5 mV firing level.
      - M
      - Phase margin of 60 deg at every corner, injection return on a ramp of 50 ns or more.
-     - preamp_stability; channel: edges. Met: preamp_stability 76.4 to 81.4 deg, edges 3 at every corner, injection return 55 to 135 ns.
+     - preamp_stability; channel: edges. Met: preamp_stability 73.3 to 77.6 deg, edges 3 at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator), injection return 55 to 135 ns.
    * - R7
      - At ss, 1.14 V, -30 C the input rests near 0.65 V, where no injection switch conducts.
      - B
@@ -75,7 +75,7 @@ Severity B blocks a binding row, M degrades margin.
      - Code 3 sized at 25 mV at the comparator falls below 3 mV at the input when cold.
      - B
      - Code 3 sized for about 40 mV at the comparator.
-     - hyst_high at every corner. Met: hyst_high 5.17 mV at ss_1v14_m30c, 5.45 to 7.49 mV elsewhere.
+     - hyst_high at every corner. Met: hyst_high 5.21 mV at ss_1v14_m30c, 5.48 to 7.52 mV elsewhere, 4.92 mV or more in 30 mismatch samples (CI run of commit 39bda83 on 2026-12-20, extracted discriminator).
    * - R11
      - Cross-coupled loads give no hysteresis below a ratio of one, so codes 1 and 2 would give
        none.
@@ -92,7 +92,7 @@ Severity B blocks a binding row, M degrades margin.
      - Mismatch samples at every corner through the whole switch tree cost hours.
      - M
      - Mismatch at tt only, one .dc sweep per sample, start-up on the bias block alone.
-     - CI prints the minutes of each sign-off run. The whole sign-off run took 8 minutes on 8 cores in CI; a DAC mismatch sample takes 20 to 50 s.
+     - CI prints the minutes of each sign-off run. The whole CI took 47 minutes on 8 cores (42 for signoff/court.toml), above the 30 minute aim, because the five timing mismatch samples ran after every other run; a DAC mismatch sample takes 20 to 50 s.
 
 Second review
 -------------
@@ -124,8 +124,8 @@ Second review
      - timing and channel: threshold_code; unit test of the rule. timing: threshold_sigmas, the distance
        from the resting sig minus thr to the rising trip, both found again by a current sweep into sig at
        the threshold and operating hysteresis codes, over the input noise of a second .noise run there.
-       Fixed: threshold_five_sigma 5.71 (ss_1v14_50c) to 6.79 (ff_1v26_m30c) over the five corners
-       (schematic, ``signoff sim`` of the timing bench at each corner on 2026-12-20).
+       Fixed: threshold_five_sigma 5.89 (ss_1v14_50c) to 6.78 (ff_1v26_m30c) over the five corners
+       (CI run of commit 39bda83 on 2026-12-20, extracted discriminator).
    * - S4
      - A total of three edges passes an injector of the wrong polarity, whose hit is missed and
        whose return fires.
@@ -206,7 +206,7 @@ at every corner at the operating threshold and hysteresis code.
      - B
      - The load gate's filter capacitor (5 pF, 3,364 um2) goes to vdd, so the load is a
        current source above 180 kHz. Cf went from 6 to 27 fF for the phase margin.
-     - channel: supply_fast_edges, with fC/mV and the excursion printed. F1_STATUS
+     - channel: supply_fast_edges, with fC/mV and the excursion printed. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.55 to 0.60 mV of excursion, 0.065 to 0.074 fC/mV.
    * - F2
      - thr followed a supply step through the switch tree, 51 kOhm and 3 pF (0.8 us), sig
        through Rb and Cc (274 ns). A 10 mV step left sig minus thr 2.2 to 5.4 mV off its rest
@@ -216,7 +216,7 @@ at every corner at the operating threshold and hysteresis code.
        coupling, and ``vmid`` leaves the string through a replica of the tree's switch path,
        so both time constants match at every corner.
      - channel: supply_slow_edges, supply_slow_excursion; vdd to sig minus thr printed at 1, 10
-       and 100 MHz. F2_STATUS
+       and 100 MHz. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.40 to 0.47 mV from 50 ns on; -56 to -38, -27 to -23 and -8.1 to -6.9 dB at 1, 10 and 100 MHz.
    * - F3
      - The coupling undershot by Q times Rf over 274 ns after every hit. A 6 fC hit 50 ns
        after 60 fC came 108 to 112 ps late, and the fourth of four 10 fC hits 25 ns apart
@@ -224,11 +224,11 @@ at every corner at the operating threshold and hysteresis code.
      - B
      - Coupling of about 16 us (4.8 MOhm with the 3 pF Cc). A 2 pF cap_cmim (1,296 um2) on
        ``nb`` stops the comparator's kick on the bias from moving the next hit.
-     - timing: baseline_after_large, baseline_train. F3_STATUS
+     - timing: baseline_after_large, baseline_train. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): 2.5 to 5.0 ps after 60 fC, 1.9 to 3.8 ps for the fourth hit.
    * - F4
      - threshold_five_sigma printed ceil(5 sigma / LSB) LSB / sigma, at least 5 for any sigma.
      - M
      - The figure is now measured apart from the rule: the rising trip at the threshold and
        hysteresis codes found again by a current sweep, over the noise of a second .noise run
        there.
-     - timing: threshold_five_sigma, and the unit test of the rule. F4_STATUS
+     - timing: threshold_five_sigma, and the unit test of the rule. Fixed (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): 5.89 to 6.78 sigma over the corners, 6.6 to 8.5 in five mismatch samples.

@@ -43,41 +43,65 @@ the comparator's flips do not disturb the bias of the next hit.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/court.toml` of a CI run (`.ci/run` on a clean clone) on 2026-12-19, and the table was made from that run's
-`spec/values.csv` by `python3 -m court.results`. The jitter figures are estimates: the total
-.noise at the gain-stage output divided by the slew there at the threshold crossing. The
-DAC rows run 30 mismatch samples at tt; the disc_gain_span row runs at 1.14 V and -30 C at
-every process corner. The model rows have no bench yet and stand in signoff/pending.
+The table below is from the whole `signoff run signoff/court.toml` of a CI run (`.ci/run` on a
+clean clone of commit 39bda83, 2026-12-20), made from that run's folder by `python3 -m
+court.results build/signoff/court signoff/court.toml ROWS`. The netlist column names what each
+row simulated, read from the run's own cells.spice files: the discriminator from its extracted
+layout (capacitance only) wherever a bench uses it, and the other four blocks as schematics.
+The jitter figures are estimates: the total .noise at the gain-stage output divided by the slew
+there at the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the
+disc_gain_span row runs at 1.14 V and -30 C at every process corner. The model rows have no
+bench yet and stand in signoff/pending.
 
-| row | unit | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
-|---|---|---|---|---|---|---|
-| edges_typical | edge pairs | 3 |  |  |  |  |
-| edges_corners | edge pairs | 3 | 3 | 3 | 3 | 3 |
-| edges_operating | edge pairs | 3 | 3 | 3 | 3 | 3 |
-| power | mW | 1.28 |  |  |  |  |
-| jitter_10fc | ps | 13.7 | 14.7 | 16 | 11.3 | 12.7 |
-| fires_6fc | 0/1 | 1 | 1 | 1 | 1 | 1 |
-| threshold_five_sigma | sigma | 6.02 | 6.16 | 5.36 | 7.21 | 6.21 |
-| jitter_6fc | ps | 18.1 | 18.9 | 20.2 | 14.9 | 16.5 |
-| jitter_10fc_6pf | ps | 20.7 | 21.9 | 23.2 | 17.1 | 18.7 |
-| hyst_low | mV | 0.0469 | 0.0595 | 0.0533 | 0.0456 | 0.0439 |
-| hyst_high | mV | 6.87 | 5.17 | 7.47 | 5.45 | 7.49 |
-| disc_gain_span | ratio | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
-| dac_dnl | LSB | 0.0136 to 0.0203 (30 samples) |  |  |  |  |
-| dac_monotonic | 0/1 | 1 to 1 (30 samples) |  |  |  |  |
-| dac_noise | mV rms | 0.0548 | 0.0439 | 0.0534 | 0.0564 | 0.0587 |
-| preamp_stability | deg | 79.2 | 77.2 | 81.4 | 76.4 | 80.7 |
-| bias_startup | us | 0 | 0 | 0 | 0 | 0 |
-| bias_live_current | uA | 12.1 | 8.11 | 10.6 | 12.4 | 16 |
-| walk_residual | | not run | not run | not run | not run | not run |
-| model_agreement | | not run | not run | not run | not run | not run |
+| row | unit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
+|---|---|---|---|---|---|---|---|
+| edges_typical | edge pairs | extracted court_disc | 3 |  |  |  |  |
+| edges_corners | edge pairs | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
+| edges_operating | edge pairs | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
+| power | mW | extracted court_disc | 1.28 |  |  |  |  |
+| jitter_10fc | ps | extracted court_disc | 21.7 | 22.1 | 23.6 | 17.7 | 19.8 |
+| fires_6fc | 0/1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
+| threshold_five_sigma | sigma | extracted court_disc | 6.22 | 6.33 | 5.89 | 6.78 | 6.13 |
+| jitter_6fc | ps | extracted court_disc | 28.4 | 30.6 | 31.9 | 23.5 | 25.2 |
+| jitter_10fc_6pf | ps | extracted court_disc | 32.3 | 35.3 | 37.1 | 26.9 | 28.9 |
+| hyst_low | mV | extracted court_disc | 0.0708 | 0.089 | 0.0808 | 0.0677 | 0.0643 |
+| hyst_high | mV | extracted court_disc | 6.91 | 5.21 | 7.52 | 5.48 | 7.52 |
+| disc_gain_span | ratio | extracted court_disc | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
+| dac_dnl | LSB | schematic | 0.014 to 0.0245 (30 samples) |  |  |  |  |
+| dac_monotonic | 0/1 | schematic | 1 to 1 (30 samples) |  |  |  |  |
+| dac_noise | mV rms | extracted court_disc | 0.0397 | 0.0322 | 0.0383 | 0.0403 | 0.0436 |
+| preamp_stability | deg | extracted court_disc | 76.3 | 74.3 | 77.6 | 73.3 | 76.7 |
+| bias_startup | us | schematic | 0.28 | 0.384 | 0.436 | 0.167 | 0.219 |
+| bias_live_current | uA | schematic | 12.1 | 8.11 | 10.6 | 12.4 | 16 |
+| supply_fast_edges | edges | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
+| supply_slow_edges | edges | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
+| supply_slow_excursion | mV | extracted court_disc | 0.429 | 0.465 | 0.427 | 0.401 | 0.408 |
+| baseline_after_large | ps | extracted court_disc | 3.03 | 2.52 | 2.59 | 3.59 | 5.02 |
+| baseline_train | ps | extracted court_disc | 3.21 | 2.55 | 3.8 | 1.92 | 2.53 |
+| hyst_low_mismatch | mV | extracted court_disc | 0.0693 to 0.0741 (30 samples) |  |  |  |  |
+| hyst_high_mismatch | mV | extracted court_disc | 4.92 to 9.68 (30 samples) |  |  |  |  |
+| offset_in_trim | mV | extracted court_disc | 0.076 to 3.83 (30 samples) |  |  |  |  |
+| fires_6fc_mismatch | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
+| threshold_in_dac | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
+| walk_residual | | | not run | not run | not run | not run | not run |
+| model_agreement | | | not run | not run | not run | not run | not run |
 
-The limits are those of the specification (signoff/court.limits.toml). edges_operating,
-threshold_five_sigma and bias_live_current are the project's own rows from the second review
-of the plan. At the operating threshold the timing bench found an input noise sigma of 0.45
-to 0.53 mV over the corners, an offset before trim of about one DAC step, hysteresis code 2
-(0.3 to 0.9 mV at the input) and threshold code 131 at every corner.
+The limits are those of the specification (signoff/court.limits.toml). The rows after
+bias_live_current, together with edges_operating and threshold_five_sigma, are the project's
+own: the supply and baseline cases of the review of the changes (doc/design_review.rst), and the
+discriminator and the operating threshold under mismatch. At the operating threshold the timing
+bench found an input noise sigma of 0.48 to 0.55 mV over the corners, hysteresis code 2 (0.3 to
+0.9 mV at the input) and threshold code 131 at every corner.
+
+In the same run, a 2 mV supply step with a 1 ns edge moved sig minus thr by at most 0.60 mV
+(0.065 to 0.074 fC per mV), and the transfer from vdd to sig minus thr was -56 to -38 dB at
+1 MHz, -27 to -23 dB at 10 MHz and -8.1 to -6.9 dB at 100 MHz.
+
+The offset before trim, the centre of the discriminator's two trips at hysteresis code 0, was
+-0.54 mV without mismatch and -0.81 mV mean with a sigma of 1.64 mV over the 30 mismatch samples
+of the hyst bench (-3.83 to +2.39 mV, extracted discriminator, same run). The DAC code is its
+trim: in the five timing samples the offset code moved by up to two steps and the threshold code
+landed between 129 and 133.
 
 ## Blocks and files
 
