@@ -360,8 +360,8 @@ Sign-off run past 30 minutes
    The CI run of commit 39bda83 took 47 minutes on 8 cores, 42 of them in signoff/court.toml,
    against an aim of 30. The corner runs of every bench were done after 18 minutes, the 30
    hysteresis samples after 30, and the five timing mismatch samples, about 9 minutes each,
-   started only then. signoff appears to start the sample runs in the order of their rows, so
-   the timing rows with samples now stand before the hysteresis rows, and the baseline
-   transients step at 20 ps, which halves them. Neither change has been timed in a whole run
-   yet.
+   started only then, although the baseline transients already stepped at 20 ps instead of
+   10 ps. signoff appears to start the sample runs in the order of their rows, so the timing
+   rows with samples now stand before the hysteresis rows. That order has not been timed in a
+   whole run yet.
 
