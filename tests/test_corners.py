@@ -1,11 +1,26 @@
+import atexit
+import pathlib
 import shutil
+import tempfile
 
 import pytest
 
 from court.corners import collect, config_rows, document, main, parse_log, read_run
 from court.ngspice import project_root
 
-CROSSED = project_root() / "tests" / "cases" / "crossed"
+CASES = project_root() / "tests" / "cases" / "crossed"
+
+
+def run_folder():
+    """The cases as a `make crossed` folder: the stand-in logs are kept as .log.txt in the tree."""
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="crossed"))
+    atexit.register(shutil.rmtree, folder, True)
+    for case in CASES.iterdir():
+        shutil.copy(case, folder / case.name.removesuffix(".txt") if case.name.endswith(".log.txt") else folder)
+    return folder
+
+
+CROSSED = run_folder()
 CONFIG = "tests/cases/crossed/court.toml"
 BENCHES = ["startup", "hyst"]
 CORNERS = ["cold", "hot"]
