@@ -3,8 +3,8 @@
 Each step is one ngspice session on the same netlist and seed, so a mismatch sample stays
 the same from step to step. A DC step of the DAC code costs about a second of Newton
 iterations in the whole channel, so the directional code sweeps are kept short: a current
-swept into sig (through Rb) first locates each trip finely, and the code sweeps then run
-over a dozen codes on either side of the trip that it predicts.
+swept into sig (through Rb and the bench's DC aid beside it) first locates each trip finely,
+and the code sweeps then run over a dozen codes on either side of the trip that it predicts.
 """
 
 import math
@@ -123,7 +123,7 @@ alter ihyst dc = 0
 """
     figures = ngspice.run(deck + control(body), folder, "locate",
                           required=("thr_low", "thr_high", "sig_rest", "thr_centre", "sig_pushed", "thr_pushed"))
-    # thr follows part of the push through vmid, so the sweeps are scaled on sig - thr
+    # thr follows part of the push through the string's centre, so the sweeps are scaled on sig - thr
     rsig = ((figures["sig_pushed"] - figures["thr_pushed"]) - (figures["sig_rest"] - figures["thr_centre"])) / PUSH
     if not rsig > 1e3:
         raise ngspice.SpiceError(f"sig - thr moves {rsig:g} V/A with the current into sig, not as through a bias resistor")
