@@ -6,7 +6,7 @@ CORNER ?= tt_1v20_27c
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout layout-png signoff crossed clean
+.PHONY: sim test pytest layout layout-png model signoff crossed clean
 
 sim:
 	signoff sim signoff/court.toml channel --corner $(CORNER)
@@ -22,7 +22,14 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/court_disc.gds -rd png=doc/court_disc_layout.png
 
-signoff:
+# channel model, loaded by [spice] osdi in signoff/court.toml
+model: build/model/court_channel.osdi
+
+build/model/court_channel.osdi: model/court_channel.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+signoff: model
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=$$?; \
@@ -30,7 +37,7 @@ signoff:
 	  if [ $$status -ne 0 ]; then exit $$status; fi; \
 	done
 
-test: pytest layout signoff
+test: pytest layout model signoff
 
 # Crossed corners, outside sign-off. The channel runs go first because they are
 # the longest.

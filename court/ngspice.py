@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 
 OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+MODEL_OSDI = "court_channel.osdi"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE_PATTERNS = ("Error", "error:", "Timestep too small", "aborted")
 
@@ -20,8 +21,30 @@ def project_root():
     return pathlib.Path(__file__).resolve().parent.parent
 
 
-def write_spiceinit(folder):
-    """Loads the kit's compiled models and puts the project on the source path."""
+def model_osdi():
+    """The compiled channel model, as the sign-off configuration's [spice] osdi lists it.
+
+    Outside a sign-off run there is no such list, and the project's own build is taken.
+    """
+    init_dir = os.environ.get("SPICE_USERINIT_DIR")
+    if init_dir:
+        init = pathlib.Path(init_dir) / ".spiceinit"
+        if not init.is_file():
+            raise SpiceError(f"no start-up file {init}")
+        found = [line.split(None, 1)[1].strip().strip("'\"") for line in init.read_text().splitlines()
+                 if line.startswith("osdi ") and line.rstrip().rstrip("'\"").endswith(MODEL_OSDI)]
+        if not found:
+            raise SpiceError(f"the sign-off start-up file {init} loads no {MODEL_OSDI}")
+        path = pathlib.Path(found[0])
+    else:
+        path = project_root() / "build" / "model" / MODEL_OSDI
+    if not path.is_file():
+        raise SpiceError(f"the channel model is not built: {path}")
+    return path
+
+
+def write_spiceinit(folder, model=False):
+    """Loads the kit's compiled models, and the channel model if asked, and puts the project on the source path."""
     pdk_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     stdcell_dir = pdk_root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
@@ -31,6 +54,8 @@ def write_spiceinit(folder):
         if not path.is_file():
             raise SpiceError(f"compiled model missing: {path}")
         lines.append(f"osdi {path}")
+    if model:
+        lines.append(f"osdi {model_osdi()}")
     lines.append(f"setcs sourcepath = ( $sourcepath '{project_root()}' '{stdcell_dir}' )")
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -57,11 +82,11 @@ def check_log(text, required=()):
     return figures
 
 
-def run(deck, folder, name, required=()):
+def run(deck, folder, name, required=(), osdi=False):
     """Runs one deck in batch mode in its own folder and returns its printed figures."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, model=osdi)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

@@ -1,0 +1,311 @@
+"""Block runs on transistors that the channel model takes its parameters from."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from court import ngspice
+from court.edges import crossings
+from court.noise import integrated_rms
+from court.procedure import NOISE_BAND, control, hyst_commands
+from court.threshold import hysteresis, trip_point
+
+PREAMP_HITS_3PF = ((6e-15, 3e-9), (10e-15, 28e-9), (20e-15, 53e-9), (100e-15, 78e-9))
+PREAMP_HITS_6PF = ((10e-15, 3e-9),)
+PREAMP_WINDOW = 24e-9
+PREAMP_STEP = 10e-12
+# thr sits a few mV above sig's rest, as in the channel at its operating threshold,
+# so the discriminator loads sig as it does while a hit crosses
+PREAMP_THR_ABOVE = 4e-3
+OVERDRIVES = (2e-3, 5e-3, 20e-3)
+# time for each overdrive's edge to settle before the next, about three times the delay at tt
+DELAY_HOLDS = {2e-3: 15e-9, 5e-3: 8e-9, 20e-3: 5e-9, 50e-3: 5e-9}
+DELAY_RAMP = 100e-12
+# a hit's edges: up 40 mV past the trip in 1.5 ns, and down in 20 ns, as the pulse's tail
+# (overdrive, ramp time, hold) for the rise and for the fall
+SLOPES = (((40e-3, 1.5e-9, 6e-9), (10e-3, 20e-9, 28e-9)),)
+DELAY_STEP = 10e-12
+DC_SPAN = 12e-3
+DC_STEP = 0.05e-3
+TRANSFER_SPAN = 150e-3
+TRANSFER_STEP = 1e-3
+NOISE_BELOW_TRIP = 3e-3
+
+
+def reference_level(vdd):
+    """sig's rest in the channel, the centre of the DAC string."""
+    return 2 * vdd / 3
+
+
+def block_header(corner, title):
+    return "\n".join([
+        f"* {title} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ngspice.project_root() / 'benches' / 'sensor.spice'}",
+        ".include sg13g2_stdcell.spice",
+        ".options method=gear reltol=1e-4 itl1=300 itl2=200",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vlogic vlogic 0 {vdd}",
+        "xbias pb nb ncas vdd 0 court_bias",
+        "xload outb out vlogic 0 sg13g2_inv_1",
+        "cload out 0 20f",
+        "cwpb pb 0 30f",
+        "cwnb nb 0 30f",
+        "cwncas ncas 0 15f",
+    ]) + "\n"
+
+
+def hyst_sources(code):
+    lines = []
+    for bit, name in enumerate(("hyst0", "hyst1")):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"v{name} {name}_drive 0 {level}", f"r{name} {name}_drive {name} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+# preamplifier
+
+@dataclass
+class PulseRecord:
+    time: np.ndarray
+    sig: np.ndarray
+    charge: float
+    start: float
+    sensor_pf: float
+
+
+def preamp_deck(corner, hits, sensor_pf, hyst_code):
+    vmid = reference_level(corner.vdd)
+    lines = [
+        block_header(corner, "preamplifier pulses"),
+        "xinj inj inj_en vinj in vdd 0 court_inj",
+        "xpre in sig vmid pb ncas vdd 0 court_preamp",
+        "xdisc sig thr hyst0 hyst1 nb out vdd 0 court_disc",
+        f"xsensor in 0 sensor_diode cs={sensor_pf}p",
+        "cwin in 0 40f",
+        "cwsig sig 0 5f",
+        "cwthr thr 0 10f",
+        "cwvmid vmid 0 20f",
+        "vinjoff inj 0 0",
+        "venoff inj_en 0 0",
+        "vinjlevel vinj 0 0.2",
+        f"vmidlevel vmid_level 0 {vmid:.6f}",
+        "rmid vmid_level vmid 20k",
+        f"vthrlevel thr_level 0 {vmid + PREAMP_THR_ABOVE:.6f}",
+        "rthr thr_level thr 20k",
+        "cthr thr 0 3p",
+        hyst_sources(hyst_code),
+    ]
+    for index, (charge, start) in enumerate(hits):
+        lines.append(f"xhit{index} in 0 sensor_pulse q={charge:.6g} t0={start:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def preamp_pulses(corner, folder, hyst_code):
+    """sig's response to each hit, on the 3 pF sensor and then the 6 pF one."""
+    records = []
+    for name, hits, sensor_pf in (("preamp_3pf", PREAMP_HITS_3PF, 3.0), ("preamp_6pf", PREAMP_HITS_6PF, 6.0)):
+        stop = hits[-1][1] + PREAMP_WINDOW
+        body = f"""
+save v(sig)
+tran {PREAMP_STEP:g} {stop:g} 0 {PREAMP_STEP:g}
+wrdata {name}.txt v(sig)
+echo "{name}_done = 1"
+"""
+        ngspice.run(preamp_deck(corner, hits, sensor_pf, hyst_code) + control(body), folder, name,
+                    required=(f"{name}_done",))
+        table = ngspice.read_table(folder / f"{name}.txt", ["time", "v(sig)"])
+        for charge, start in hits:
+            records.append(cut_pulse(table["time"], table["v(sig)"], charge, start, sensor_pf))
+    return records
+
+
+def cut_pulse(time, sig, charge, start, sensor_pf, before=1e-9, window=PREAMP_WINDOW):
+    """One hit's window of sig, as a move from its level just before the hit."""
+    time = np.asarray(time, dtype=float)
+    sig = np.asarray(sig, dtype=float)
+    rest = (time >= start - before) & (time < start)
+    keep = (time >= start) & (time <= start + window)
+    if np.count_nonzero(rest) < 2 or np.count_nonzero(keep) < 10:
+        raise ngspice.SpiceError(f"the record holds no window for the hit at {start:g} s")
+    baseline = float(np.mean(sig[rest]))
+    return PulseRecord(time=time[keep] - start, sig=sig[keep] - baseline, charge=charge, start=start,
+                       sensor_pf=sensor_pf)
+
+
+# discriminator
+
+@dataclass
+class DiscRecord:
+    gain: float
+    pole_hz: float
+    limit_v: float
+    noise_v: float
+    rise_trip: float
+    fall_trip: float
+    hysteresis_v: float
+    delays: dict
+
+
+def disc_deck(corner, hyst_code, sig_source):
+    vmid = reference_level(corner.vdd)
+    return "\n".join([
+        block_header(corner, "discriminator"),
+        "xdisc sig thr hyst0 hyst1 nb out vdd 0 court_disc",
+        "cwsig sig 0 5f",
+        "cwthr thr 0 10f",
+        sig_source,
+        "rsig sig_level sig 50",
+        f"vthrlevel thr_level 0 {vmid:.6f}",
+        "rthr thr_level thr 20k",
+        "cthr thr 0 3p",
+        hyst_sources(hyst_code),
+    ]) + "\n"
+
+
+def disc_statics(corner, folder, hyst_code):
+    """Trips and hysteresis at the operating code, the gain stage's transfer, .ac and .noise."""
+    vmid = reference_level(corner.vdd)
+    level = corner.vdd / 2
+    low, high = vmid - DC_SPAN, vmid + DC_SPAN
+    body = f"""
+save v(out) v(sig) v(thr) v(xdisc.gp) v(xdisc.gn)
+dc vsig {low:.6f} {high:.6f} {DC_STEP:g}
+wrdata disc_up.txt v(out) v(sig) v(thr)
+dc vsig {high:.6f} {low:.6f} {-DC_STEP:g}
+wrdata disc_down.txt v(out) v(sig) v(thr)
+{hyst_commands(0, corner.vdd)}
+dc vsig {vmid - TRANSFER_SPAN:.6f} {vmid + TRANSFER_SPAN:.6f} {TRANSFER_STEP:g}
+let gainout = v(xdisc.gp) - v(xdisc.gn)
+let input = v(sig) - v(thr)
+wrdata disc_transfer.txt input gainout
+echo "statics_done = 1"
+"""
+    deck = disc_deck(corner, hyst_code, f"vsig sig_level 0 dc {vmid:.6f} ac 1")
+    ngspice.run(deck + control(body), folder, "disc_statics", required=("statics_done",))
+    up = read_input_sweep(folder / "disc_up.txt")
+    down = read_input_sweep(folder / "disc_down.txt")
+    rise = trip_point(up["input"], up["v(out)"], level, rising_out=True)
+    fall = trip_point(down["input"], down["v(out)"], level, rising_out=False)
+    width = hysteresis(up["input"], up["v(out)"], down["input"], down["v(out)"], level, DC_STEP)
+    transfer = ngspice.read_table(folder / "disc_transfer.txt", ["input", "gainout"])
+
+    # small signal below the rising trip, at the operating code
+    bias = vmid + rise - NOISE_BELOW_TRIP
+    low_f, high_f = NOISE_BAND
+    body = f"""
+ac dec 20 1meg 20g
+let response = v(xdisc.gp) - v(xdisc.gn)
+let response_real = real(response)
+let response_imag = imag(response)
+wrdata disc_ac.txt response_real response_imag
+noise v(xdisc.gp, xdisc.gn) vsig dec 50 {low_f:g} {high_f:g}
+setplot noise1
+wrdata disc_noise.txt onoise_spectrum
+echo "smallsignal_done = 1"
+"""
+    deck = disc_deck(corner, hyst_code, f"vsig sig_level 0 dc {bias:.6f} ac 1")
+    ngspice.run(deck + control(body), folder, "disc_smallsignal", required=("smallsignal_done",))
+    response = ngspice.read_table(folder / "disc_ac.txt", ["frequency", "response_real", "response_imag"])
+    spectrum = ngspice.read_table(folder / "disc_noise.txt", ["frequency", "onoise_spectrum"])
+    noise = integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
+    return rise, fall, width, transfer, response, noise
+
+
+def read_input_sweep(path):
+    table = ngspice.read_table(path, ["v-sweep", "v(out)", "v(sig)", "v(thr)"])
+    table["input"] = table["v(sig)"] - table["v(thr)"]
+    return table
+
+
+@dataclass
+class Edge:
+    """One ramp of the delay run's input: its start, the levels on either side and the trip it crosses."""
+
+    start: float
+    before: float
+    after: float
+    ramp: float
+    trip: float
+    overdrive: float
+    rising: bool
+
+    @property
+    def name(self):
+        kind = "rise" if self.rising else "fall"
+        shape = "step" if self.ramp <= DELAY_RAMP else "slope"
+        return f"{kind}_{shape}_{self.overdrive * 1e3:g}mv"
+
+    @property
+    def crossing(self):
+        return self.start + self.ramp * (self.trip - self.before) / (self.after - self.before)
+
+
+def delay_edges(rise_trip, fall_trip, overdrives=OVERDRIVES, holds=DELAY_HOLDS, ramp=DELAY_RAMP, slopes=SLOPES):
+    """Input steps from below the falling trip up past the rising trip and back, one pair per overdrive,
+    then the slow edges of a hit."""
+    edges = []
+    time = 2e-9
+    level = fall_trip - 10e-3
+    for overdrive in overdrives:
+        hold = holds[overdrive]
+        upper = rise_trip + overdrive
+        edges.append(Edge(time, level, upper, ramp, rise_trip, overdrive, True))
+        time += hold
+        lower = fall_trip - overdrive
+        edges.append(Edge(time, upper, lower, ramp, fall_trip, overdrive, False))
+        time += hold
+        level = lower
+    for (rise_over, rise_time, rise_hold), (fall_under, fall_time, fall_hold) in slopes:
+        upper = rise_trip + rise_over
+        edges.append(Edge(time, level, upper, rise_time, rise_trip, rise_over, True))
+        time += rise_hold
+        lower = fall_trip - fall_under
+        edges.append(Edge(time, upper, lower, fall_time, fall_trip, fall_under, False))
+        time += fall_hold
+        level = lower
+    return edges, time
+
+
+def stimulus_points(edges, stop):
+    points = [(0.0, edges[0].before)]
+    for edge in edges:
+        points += [(edge.start, edge.before), (edge.start + edge.ramp, edge.after)]
+    points.append((stop, edges[-1].after))
+    return points
+
+
+def disc_delays(corner, folder, hyst_code, rise_trip, fall_trip):
+    """Delay from the input's crossing of each trip to out's crossing of half the supply."""
+    vmid = reference_level(corner.vdd)
+    edges, stop = delay_edges(rise_trip, fall_trip)
+    # thr rests at vmid, so sig carries the whole input
+    pwl = " ".join(f"{time:.6g} {vmid + value:.6f}" for time, value in stimulus_points(edges, stop))
+    body = f"""
+save v(out)
+tran {DELAY_STEP:g} {stop:g} 0 {DELAY_STEP:g}
+wrdata disc_delay.txt v(out)
+echo "delay_done = 1"
+"""
+    deck = disc_deck(corner, hyst_code, f"vsig sig_level 0 pwl({pwl})")
+    ngspice.run(deck + control(body), folder, "disc_delay", required=("delay_done",))
+    table = ngspice.read_table(folder / "disc_delay.txt", ["time", "v(out)"])
+    return edge_delays(table["time"], table["v(out)"], corner.vdd / 2, edges), edges, stop
+
+
+def edge_delays(time, out, level, edges):
+    """Delay of out's first crossing in each edge's direction after the input crosses its trip."""
+    rises = crossings(time, out, level, rising=True)
+    falls = crossings(time, out, level, rising=False)
+    delays = []
+    for index, edge in enumerate(edges):
+        found = rises if edge.rising else falls
+        later = found[found > edge.crossing]
+        following = edges[index + 1].start if index + 1 < len(edges) else time[-1]
+        if later.size == 0 or later[0] > following:
+            kind = "rise" if edge.rising else "fall"
+            raise ngspice.SpiceError(f"out does not {kind} after the {edge.overdrive * 1e3:g} mV overdrive")
+        delays.append(float(later[0] - edge.crossing))
+    return delays

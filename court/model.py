@@ -1,0 +1,247 @@
+"""Model bench: block runs on transistors, the fitted Verilog-A channel, its agreement and walk residual.
+
+The model is fitted at the bench's own corner. Its TOA at 10 fC is compared with one
+transistor channel transient at the operating threshold and hysteresis code, and the
+walk correction is fitted on one set of charges and judged on charges that it never saw.
+"""
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from court import blocks, fitting, ngspice, procedure, walk
+from court.deck import Corner
+from court.edges import crossings
+from court.margin import threshold_margin
+from court.noise import integrated_rms
+
+HIT_START = 3e-9
+AGREEMENT_CHARGE = 10e-15
+AGREEMENT_STOP = 20e-9
+AGREEMENT_STEP = 10e-12
+CALIBRATION_CHARGES = tuple(charge * 1e-15 for charge in range(6, 21, 2))
+TEST_COUNT = 24
+TEST_SEED = 8101
+TEST_SPACING = 0.1e-15
+REPORT_CHARGES = (6e-15, 10e-15, 20e-15)
+MODEL_STOP = 30e-9
+MODEL_STEP = 2e-12
+WALK_DEGREE = 3
+
+
+@dataclass
+class ModelParameters:
+    preamp: fitting.Preamp
+    stage: fitting.GainStage
+    comparator: fitting.Comparator
+    reference_v: float
+    threshold_v: float
+    vdd: float
+    preamp_noise: float = 0.0
+
+
+def model_cards(parameters):
+    preamp, stage, comparator = parameters.preamp, parameters.stage, parameters.comparator
+    return "\n".join([
+        f".model court_pre court_preamp_model rf={preamp.rf:.6g} cf={preamp.cf:.6g} cin={preamp.cin:.6g}"
+        f" a0={preamp.a0:.6g} tau={preamp.tau:.6g} vclip={preamp.vclip:.6g} en={parameters.preamp_noise:.6g}",
+        f".model court_cpl court_coupling_model cc={fitting.COUPLING_F:g} rb={fitting.BIAS_OHM:g}",
+        f".model court_thr court_threshold_model vthr={parameters.threshold_v:.6f}",
+        f".model court_gain court_gain_model cin={fitting.SIG_LOAD_F:g} again={stage.gain:.6g}"
+        f" fgain={stage.pole_hz:.6g} vlimit={stage.limit_v:.6g} en={stage.input_noise:.6g}",
+        f".model court_cmp court_comparator_model kc={comparator.kc:.6g} beta={comparator.beta:.6g}"
+        f" tauc_rise={comparator.tauc_rise:.6g} tauc_fall={comparator.tauc_fall:.6g} trise={comparator.trise:.6g} tfall={comparator.tfall:.6g}"
+        f" vdd={parameters.vdd:.6g}",
+    ]) + "\n"
+
+
+def channel_model_deck(corner, parameters, sensor_pf=3.0):
+    return "\n".join([
+        f"* COURT channel model at {corner.name}",
+        f".include {corner.header}",
+        f".include {ngspice.project_root() / 'benches' / 'sensor.spice'}",
+        model_cards(parameters),
+        f"vref ref 0 {parameters.reference_v:.6f}",
+        f"xsensor in 0 sensor_diode cs={sensor_pf}p",
+        ".param charge=10f",
+        f"xhit in 0 sensor_pulse q={{charge}} t0={HIT_START:g}",
+        "iprobe 0 in dc 0 ac 1",
+        "npre in pre 0 court_pre",
+        "ncpl pre sig ref court_cpl",
+        "nthr thr 0 court_thr",
+        "ngain sig thr gain 0 court_gain",
+        "ncmp gain out 0 court_cmp",
+    ]) + "\n"
+
+
+def model_hits(corner, folder, parameters, charges, name, sensor_pf=3.0):
+    """TOA and TOT of the model for each charge, from one session that alters the charge."""
+    body = ""
+    for index, charge in enumerate(charges):
+        body += f"""
+alterparam charge={charge:.6g}
+reset
+tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g}
+wrdata {name}_{index}.txt v(out) v(gain)
+destroy all
+"""
+    body += f'echo "{name}_done = 1"\n'
+    deck = channel_model_deck(corner, parameters, sensor_pf)
+    ngspice.run(deck + procedure.control("save v(out) v(gain)\n" + body), folder, name, required=(f"{name}_done",), osdi=True)
+    results = []
+    for index, charge in enumerate(charges):
+        table = ngspice.read_table(folder / f"{name}_{index}.txt", ["time", "v(out)", "v(gain)"])
+        results.append(hit_edges(table["time"], table["v(out)"], corner.vdd / 2, HIT_START, charge))
+    return np.array(results)
+
+
+def hit_edges(time, out, level, start, charge):
+    """TOA and TOT of the one pulse that a hit makes on out."""
+    rises = crossings(time, out, level, rising=True)
+    falls = crossings(time, out, level, rising=False)
+    if out[0] > level:
+        raise ngspice.SpiceError(f"out starts high before the {charge * 1e15:.3g} fC hit")
+    if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0] > start:
+        raise ngspice.SpiceError(f"the {charge * 1e15:.3g} fC hit gives {rises.size} rising and {falls.size} falling"
+                                 " edges, not one pulse")
+    return rises[0] - start, falls[0] - rises[0]
+
+
+def model_noise(corner, folder, parameters, name):
+    """Total noise at the model's gain-stage output, 1 kHz to 10 GHz."""
+    low, high = procedure.NOISE_BAND
+    body = f"""
+noise v(gain) iprobe dec 50 {low:g} {high:g}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+echo "{name}_done = 1"
+"""
+    # sig held a few mV under thr by a shifted threshold, as in the transistor .noise run
+    ngspice.run(channel_model_deck(corner, parameters) + procedure.control(body), folder, name,
+                required=(f"{name}_done",), osdi=True)
+    spectrum = ngspice.read_table(folder / f"{name}.txt", ["frequency", "onoise_spectrum"])
+    return integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *procedure.NOISE_BAND)
+
+
+def model_delays(corner, folder, parameters, edges, stop):
+    """The model discriminator alone on the delay run's input."""
+    points = blocks.stimulus_points(edges, stop)
+    pwl = " ".join(f"{time:.6g} {parameters.reference_v + value:.6f}" for time, value in points)
+    deck = "\n".join([
+        f"* COURT discriminator model at {corner.name}",
+        f".include {corner.header}",
+        model_cards(parameters),
+        f"vsig sig 0 pwl({pwl})",
+        f"vthr thr 0 {parameters.reference_v:.6f}",
+        "ngain sig thr gain 0 court_gain",
+        "ncmp gain out 0 court_cmp",
+    ]) + "\n"
+    body = f"""
+save v(out)
+tran {MODEL_STEP:g} {stop:g} 0 {MODEL_STEP:g}
+wrdata model_delay.txt v(out)
+echo "model_delay_done = 1"
+"""
+    ngspice.run(deck + procedure.control(body), folder, "model_delay", required=("model_delay_done",), osdi=True)
+    table = ngspice.read_table(folder / "model_delay.txt", ["time", "v(out)"])
+    return blocks.edge_delays(table["time"], table["v(out)"], corner.vdd / 2, edges)
+
+
+def centred(edges, centre):
+    return [blocks.Edge(edge.start, edge.before - centre, edge.after - centre, edge.ramp, edge.trip - centre,
+                        edge.overdrive, edge.rising) for edge in edges]
+
+
+def main():
+    corner = Corner()
+    folder = corner.folder
+    figures = {}
+
+    # operating threshold and the transistor channel at 10 fC
+    point = procedure.operating_point(corner, folder)
+    margin = threshold_margin(corner, folder, point)
+    table = procedure.transient(corner, folder, "agreement", point.threshold_code, point.hyst_code,
+                                AGREEMENT_STOP, AGREEMENT_STEP, hits=((AGREEMENT_CHARGE, HIT_START),))
+    toa_channel, tot_channel = hit_edges(table["time"], table["v(out)"], corner.vdd / 2, HIT_START,
+                                         AGREEMENT_CHARGE)
+
+    # block runs
+    rise, fall, width, transfer, response, noise = blocks.disc_statics(corner, folder, point.hyst_code)
+    delays, edges, delay_stop = blocks.disc_delays(corner, folder, point.hyst_code, rise, fall)
+    pulses = blocks.preamp_pulses(corner, folder, point.hyst_code)
+
+    # fits
+    preamp, preamp_rms, clip_rms = fitting.fit_preamp(pulses)
+    stage = fitting.fit_gain_stage(response["frequency"], response["response_real"], response["response_imag"],
+                                   transfer["input"],
+                                   transfer["gainout"], noise)
+    model_edges = centred(edges, (rise + fall) / 2)
+    comparator, comparator_rms = fitting.fit_comparator(stage, width, model_edges, delays)
+    reference = blocks.reference_level(corner.vdd)
+    distance = (margin.trip_mv - margin.rest_mv) * 1e-3
+    # the model trips at +width/2, so thr sits that much below the measured trip
+    parameters = ModelParameters(preamp=preamp, stage=stage, comparator=comparator, reference_v=reference,
+                                 threshold_v=reference + distance - width / 2, vdd=corner.vdd)
+
+    # model against transistors
+    modelled_delays = model_delays(corner, folder, parameters, model_edges, delay_stop)
+    agreement = model_hits(corner, folder, parameters, (AGREEMENT_CHARGE,) + REPORT_CHARGES, "model_report")
+    figures["toa_error_ps"] = abs(agreement[0][0] - toa_channel) * 1e12
+    figures["tot_error_ps"] = abs(agreement[0][1] - tot_channel) * 1e12
+
+    # walk correction: fitted on the calibration charges, judged on fresh ones
+    calibration = model_hits(corner, folder, parameters, CALIBRATION_CHARGES, "model_calibration")
+    charges = walk.test_charges(TEST_COUNT, CALIBRATION_CHARGES[0], CALIBRATION_CHARGES[-1], TEST_SEED,
+                                CALIBRATION_CHARGES, spacing=TEST_SPACING)
+    judged = model_hits(corner, folder, parameters, tuple(charges), "model_test")
+    correction = walk.fit(CALIBRATION_CHARGES, calibration[:, 0], calibration[:, 1], degree=WALK_DEGREE)
+    figures["walk_residual_ps"] = walk.residual_rms(correction, judged[:, 0], judged[:, 1]) * 1e12
+    figures["walk_span_ps"] = (judged[:, 0].max() - judged[:, 0].min()) * 1e12
+    figures["test_charges"] = len(charges)
+
+    figures.update({
+        "toa_10fc_channel_ns": toa_channel * 1e9,
+        "tot_10fc_channel_ns": tot_channel * 1e9,
+        "threshold_code": point.threshold_code,
+        "hyst_code": point.hyst_code,
+        "threshold_above_rest_mv": distance * 1e3,
+        "disc_hysteresis_mv": width * 1e3,
+        "disc_offset_mv": (rise + fall) / 2 * 1e3,
+        "fit_rf_kohm": preamp.rf * 1e-3,
+        "fit_cf_ff": preamp.cf * 1e15,
+        "fit_cin_pf": preamp.cin * 1e12,
+        "fit_a0": preamp.a0,
+        "fit_tau_ns": preamp.tau * 1e9,
+        "fit_vclip_mv": preamp.vclip * 1e3,
+        "fit_preamp_rms_pct": preamp_rms * 100,
+        "fit_clip_rms_pct": clip_rms * 100,
+        "fit_gain": stage.gain,
+        "fit_gain_pole_mhz": stage.pole_hz * 1e-6,
+        "fit_gain_limit_mv": stage.limit_v * 1e3,
+        "fit_gain_noise_mv": stage.noise_v * 1e3,
+        "fit_gain_en_nv": stage.input_noise * 1e9,
+        "fit_beta": comparator.beta,
+        "fit_kc_per_v": comparator.kc,
+        "fit_tauc_rise_ps": comparator.tauc_rise * 1e12,
+        "fit_tauc_fall_ps": comparator.tauc_fall * 1e12,
+        "fit_trise_ps": comparator.trise * 1e12,
+        "fit_tfall_ps": comparator.tfall * 1e12,
+        "fit_delay_rms_ps": comparator_rms * 1e12,
+    })
+    for edge, measured, modelled in zip(edges, delays, modelled_delays):
+        name = edge.name
+        figures[f"delay_{name}_ps"] = measured * 1e12
+        figures[f"model_delay_{name}_ps"] = modelled * 1e12
+    for charge, (toa, tot) in zip(REPORT_CHARGES, agreement[1:]):
+        figures[f"model_toa_{charge * 1e15:g}fc_ns"] = toa * 1e9
+        figures[f"model_tot_{charge * 1e15:g}fc_ns"] = tot * 1e9
+    for pulse in pulses:
+        figures[f"peak_{pulse.charge * 1e15:g}fc_{pulse.sensor_pf:g}pf_mv"] = float(np.max(pulse.sig)) * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from court.blocks import Edge, cut_pulse, delay_edges, edge_delays, stimulus_points
+from court.model import hit_edges
+from court.ngspice import SpiceError
+
+TIME = np.arange(0, 100e-9, 5e-12)
+
+
+def out_with(*spans, high=1.2):
+    out = np.zeros_like(TIME)
+    for rise, fall in spans:
+        out[(TIME >= rise) & (TIME < fall)] = high
+    return out
+
+
+# delay run input
+
+def test_edges_alternate_and_cross_their_own_trip():
+    edges, stop = delay_edges(0.4e-3, -0.3e-3)
+    assert [edge.rising for edge in edges] == [True, False] * (len(edges) // 2)
+    first = edges[0]
+    # from 10 mV under the falling trip to 2 mV over the rising one in 100 ps
+    assert first.before == pytest.approx(-10.3e-3)
+    assert first.after == pytest.approx(2.4e-3)
+    assert first.crossing == pytest.approx(first.start + 100e-12 * 10.7 / 12.7)
+    assert edges[1].after == pytest.approx(-2.3e-3)
+    for edge in edges:
+        assert edge.start + edge.ramp < stop
+        assert min(edge.before, edge.after) < edge.trip < max(edge.before, edge.after)
+    points = stimulus_points(edges, stop)
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    assert points[-1][0] == stop
+
+
+def test_edge_names_tell_step_from_slope():
+    edges, _ = delay_edges(0.4e-3, -0.3e-3)
+    names = [edge.name for edge in edges]
+    assert names[:2] == ["rise_step_2mv", "fall_step_2mv"]
+    assert "rise_slope_40mv" in names and "fall_slope_10mv" in names
+    assert len(set(names)) == len(names)
+
+
+# delays read from out
+
+def test_delays_follow_each_edge_in_its_own_direction():
+    edges = [Edge(10e-9, -5e-3, 5e-3, 0.0, 0.0, 5e-3, True), Edge(40e-9, 5e-3, -5e-3, 0.0, 0.0, 5e-3, False)]
+    out = out_with((11.5e-9, 43e-9))
+    delays = edge_delays(TIME, out, 0.6, edges)
+    assert delays == pytest.approx([1.5e-9, 3e-9], abs=10e-12)
+
+
+def test_unequal_delays_are_not_swapped():
+    edges = [Edge(10e-9, -5e-3, 5e-3, 0.0, 0.0, 5e-3, True), Edge(40e-9, 5e-3, -5e-3, 0.0, 0.0, 5e-3, False)]
+    out = out_with((13e-9, 40.5e-9))
+    assert edge_delays(TIME, out, 0.6, edges) == pytest.approx([3e-9, 0.5e-9], abs=10e-12)
+
+
+def test_missing_or_late_edge_fails():
+    edges = [Edge(10e-9, -5e-3, 5e-3, 0.0, 0.0, 5e-3, True), Edge(40e-9, 5e-3, -5e-3, 0.0, 0.0, 5e-3, False)]
+    with pytest.raises(SpiceError):
+        edge_delays(TIME, np.zeros_like(TIME), 0.6, edges)
+    # a rise that only comes after the next edge has started belongs to no edge
+    with pytest.raises(SpiceError):
+        edge_delays(TIME, out_with((45e-9, 60e-9)), 0.6, edges)
+
+
+# preamplifier pulse windows
+
+def test_pulse_is_cut_from_its_own_rest():
+    sig = np.full_like(TIME, 0.8)
+    sig[(TIME >= 20e-9) & (TIME < 22e-9)] += 0.04
+    pulse = cut_pulse(TIME, sig, 10e-15, 20e-9, 3.0)
+    assert pulse.time[0] == pytest.approx(0.0, abs=1e-15)
+    assert pulse.sig.max() == pytest.approx(0.04)
+    assert pulse.sig[-1] == pytest.approx(0.0)
+    with pytest.raises(SpiceError):
+        cut_pulse(TIME, sig, 10e-15, 0.0, 3.0)
+
+
+# hit edges
+
+def test_hit_edges_give_toa_and_tot_from_the_hit_start():
+    toa, tot = hit_edges(TIME, out_with((5e-9, 16e-9)), 0.6, 3e-9, 10e-15)
+    assert toa == pytest.approx(2e-9, abs=10e-12)
+    assert tot == pytest.approx(11e-9, abs=10e-12)
+
+
+def test_hit_edges_refuse_anything_but_one_pulse():
+    with pytest.raises(SpiceError):
+        hit_edges(TIME, out_with((5e-9, 16e-9), (30e-9, 40e-9)), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_edges(TIME, out_with((0, 16e-9)), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_edges(TIME, np.zeros_like(TIME), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_edges(TIME, out_with((1e-9, 16e-9)), 0.6, 3e-9, 10e-15)
