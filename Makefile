@@ -6,7 +6,7 @@ CORNER ?= tt_1v20_27c
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout layout-png model signoff crossed clean
+.PHONY: sim test pytest layout layout-png model signoff crossed sweep clean
 
 sim:
 	signoff sim signoff/court.toml channel --corner $(CORNER)
@@ -60,6 +60,22 @@ crossed:
 	    echo "$$0 $$1: $$(( $$(date +%s) - start )) s"'
 	$(PYTHON) -m court.corners $(CROSSED_DIR) $(CROSSED_CONFIG) --benches $(CROSSED_BENCHES) \
 	  --corners $(CROSSED_CORNERS) --output doc/corners.rst
+
+# Long record at the typical corner, outside sign-off. The records land in
+# build/sweep/ for the plots and the datasheet.
+SWEEP_CORNER ?= tt_1v20_27c
+SWEEP_DIR := build/sweep
+
+sweep: layout model
+	rm -rf $(SWEEP_DIR)
+	mkdir -p $(SWEEP_DIR)
+	{ echo "date $$(date -u +%Y-%m-%d)"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
+	  echo "corner $(SWEEP_CORNER)"; \
+	} > $(SWEEP_DIR)/run.txt
+	signoff sim records/sweep.toml sweep --corner $(SWEEP_CORNER) --samples 0 -j 1 --out $(SWEEP_DIR)/run \
+	  > $(SWEEP_DIR)/sweep.log 2>&1; status=$$?; cat $(SWEEP_DIR)/sweep.log; \
+	  cp $(SWEEP_DIR)/run/spec/sweep/$(SWEEP_CORNER)/*.csv $(SWEEP_DIR)/ 2>/dev/null; exit $$status
 
 clean:
 	rm -rf build

@@ -24,6 +24,10 @@ DELAY_RAMP = 100e-12
 # a hit's edges: up 40 mV past the trip in 1.5 ns, and down in 20 ns, as the pulse's tail
 # (overdrive, ramp time, hold) for the rise and for the fall
 SLOPES = (((40e-3, 1.5e-9, 6e-9), (10e-3, 20e-9, 28e-9)),)
+# recorded hits from the preamplifier run, replayed on sig after a pause at their rest
+HIT_CHARGES = (6e-15, 10e-15, 20e-15)
+HIT_SETTLE = 3e-9
+HIT_DECIMATION = 4
 DELAY_STEP = 10e-12
 DC_SPAN = 12e-3
 DC_STEP = 0.05e-3
@@ -222,7 +226,12 @@ def read_input_sweep(path):
 
 @dataclass
 class Edge:
-    """One ramp of the delay run's input: its start, the levels on either side and the trip it crosses."""
+    """One event of the delay run's input: a ramp between two levels, or a recorded hit, crossing one trip.
+
+    A ramp runs from before to after in ramp seconds. A hit edge carries the hit's
+    waveform as (times from start, values); its rising and its falling edge are two
+    Edge objects with the same start and shape.
+    """
 
     start: float
     before: float
@@ -231,21 +240,51 @@ class Edge:
     trip: float
     overdrive: float
     rising: bool
+    shape: tuple = None
+    charge: float = 0.0
 
     @property
     def name(self):
         kind = "rise" if self.rising else "fall"
+        if self.shape is not None:
+            return f"{kind}_hit_{self.charge * 1e15:g}fc"
         shape = "step" if self.ramp <= DELAY_RAMP else "slope"
         return f"{kind}_{shape}_{self.overdrive * 1e3:g}mv"
 
     @property
+    def starts_high(self):
+        return self.shape is None and not self.rising
+
+    @property
+    def length(self):
+        return float(self.shape[0][-1]) if self.shape is not None else self.ramp
+
+    def value(self, elapsed):
+        """The input at a time from the edge's start, held at its ends."""
+        if self.shape is not None:
+            return np.interp(elapsed, self.shape[0], self.shape[1])
+        return self.before + (self.after - self.before) * np.clip(np.asarray(elapsed) / self.ramp, 0.0, 1.0)
+
+    @property
     def crossing(self):
-        return self.start + self.ramp * (self.trip - self.before) / (self.after - self.before)
+        if self.shape is None:
+            return self.start + self.ramp * (self.trip - self.before) / (self.after - self.before)
+        times, values = self.shape
+        if self.rising:
+            found = crossings(times, values, self.trip, rising=True)
+        else:
+            # the fall that ends the hit, after its peak
+            peak = int(np.argmax(values))
+            found = crossings(times[peak:], values[peak:], self.trip, rising=False)
+        if found.size == 0:
+            raise ngspice.SpiceError(f"the {self.charge * 1e15:g} fC hit never crosses its trip")
+        return self.start + float(found[0])
 
 
-def delay_edges(rise_trip, fall_trip, overdrives=OVERDRIVES, holds=DELAY_HOLDS, ramp=DELAY_RAMP, slopes=SLOPES):
+def delay_edges(rise_trip, fall_trip, overdrives=OVERDRIVES, holds=DELAY_HOLDS, ramp=DELAY_RAMP, slopes=SLOPES,
+                hits=(), distance=0.0):
     """Input steps from below the falling trip up past the rising trip and back, one pair per overdrive,
-    then the slow edges of a hit."""
+    then slow edges, then recorded hits with their rest at distance below the rising trip."""
     edges = []
     time = 2e-9
     level = fall_trip - 10e-3
@@ -266,46 +305,62 @@ def delay_edges(rise_trip, fall_trip, overdrives=OVERDRIVES, holds=DELAY_HOLDS, 
         edges.append(Edge(time, upper, lower, fall_time, fall_trip, fall_under, False))
         time += fall_hold
         level = lower
-    return edges, time
+    rest = rise_trip - distance
+    for pulse in hits:
+        # settle at the hit's rest first
+        time += HIT_SETTLE
+        # every fourth point of the record, so the PWL source does not force a 10 ps step
+        shape = (np.asarray(pulse.time, dtype=float)[::HIT_DECIMATION],
+                 rest + np.asarray(pulse.sig, dtype=float)[::HIT_DECIMATION])
+        for rising, trip in ((True, rise_trip), (False, fall_trip)):
+            edges.append(Edge(time, rest, rest, 0.0, trip, 0.0, rising, shape=shape, charge=pulse.charge))
+        time += float(pulse.time[-1])
+    return edges, time + HIT_SETTLE
 
 
 def stimulus_points(edges, stop):
     points = [(0.0, edges[0].before)]
     for edge in edges:
-        points += [(edge.start, edge.before), (edge.start + edge.ramp, edge.after)]
-    points.append((stop, edges[-1].after))
+        if edge.shape is None:
+            points += [(edge.start, edge.before), (edge.start + edge.ramp, edge.after)]
+        elif edge.rising:
+            points += [(edge.start, edge.before)] + [(edge.start + t, v) for t, v in zip(*edge.shape) if t > 0]
+    points.append((stop, points[-1][1]))
     return points
 
 
-def disc_delays(corner, folder, hyst_code, rise_trip, fall_trip):
+def disc_delays(corner, folder, hyst_code, rise_trip, fall_trip, hits=(), distance=0.0):
     """Delay from the input's crossing of each trip to out's crossing of half the supply."""
     vmid = reference_level(corner.vdd)
-    edges, stop = delay_edges(rise_trip, fall_trip)
+    edges, stop = delay_edges(rise_trip, fall_trip, hits=hits, distance=distance)
     # thr rests at vmid, so sig carries the whole input
-    pwl = " ".join(f"{time:.6g} {vmid + value:.6f}" for time, value in stimulus_points(edges, stop))
+    pwl = "\n+ ".join(f"{time:.6g} {vmid + value:.6f}" for time, value in stimulus_points(edges, stop))
     body = f"""
 save v(out)
 tran {DELAY_STEP:g} {stop:g} 0 {DELAY_STEP:g}
 wrdata disc_delay.txt v(out)
 echo "delay_done = 1"
 """
-    deck = disc_deck(corner, hyst_code, f"vsig sig_level 0 pwl({pwl})")
+    deck = disc_deck(corner, hyst_code, f"vsig sig_level 0 pwl(\n+ {pwl})")
     ngspice.run(deck + control(body), folder, "disc_delay", required=("delay_done",))
     table = ngspice.read_table(folder / "disc_delay.txt", ["time", "v(out)"])
     return edge_delays(table["time"], table["v(out)"], corner.vdd / 2, edges), edges, stop
 
 
 def edge_delays(time, out, level, edges):
-    """Delay of out's first crossing in each edge's direction after the input crosses its trip."""
+    """Delay of out's first crossing in each edge's direction after the input crosses its trip.
+
+    The crossing must come before the next edge's input crosses its own trip.
+    """
     rises = crossings(time, out, level, rising=True)
     falls = crossings(time, out, level, rising=False)
     delays = []
     for index, edge in enumerate(edges):
         found = rises if edge.rising else falls
-        later = found[found > edge.crossing]
-        following = edges[index + 1].start if index + 1 < len(edges) else time[-1]
+        moment = edge.crossing
+        later = found[found > moment]
+        following = edges[index + 1].crossing if index + 1 < len(edges) else time[-1]
         if later.size == 0 or later[0] > following:
-            kind = "rise" if edge.rising else "fall"
-            raise ngspice.SpiceError(f"out does not {kind} after the {edge.overdrive * 1e3:g} mV overdrive")
-        delays.append(float(later[0] - edge.crossing))
+            raise ngspice.SpiceError(f"out does not follow the input at edge {edge.name}")
+        delays.append(float(later[0] - moment))
     return delays

@@ -21,7 +21,10 @@ PREAMP_GRID = 5e-12
 CLIP_STRIDE = 4
 COMPARATOR_STEP = 2e-12
 COMPARATOR_EVALUATIONS = 40
-COMPARATOR_SPAN = 40e-9
+# TOA comes from the rising edges, so the falling ones weigh less in the fit
+FALL_WEIGHT = 0.3
+# time allowed after the last trip crossing for the buffer to follow
+COMPARATOR_ALLOWANCE = 12e-9
 
 
 class FitError(ValueError):
@@ -269,60 +272,59 @@ def comparator_gain(beta, hysteresis_v, stage):
     return fold_width(beta) / (stage.gain * hysteresis_v)
 
 
-def comparator_delays(stage, comparator, edges, step=COMPARATOR_STEP, span=COMPARATOR_SPAN):
-    """The model's delay for each input ramp, from the trip crossing to the buffer's zero.
+def comparator_delays(stage, comparator, edges, step=COMPARATOR_STEP, allowance=COMPARATOR_ALLOWANCE):
+    """The model's delay for each input edge, from the trip crossing to the buffer's zero.
 
-    All ramps run at once, each from its own rest, by a fixed-step RK4. The comparator
-    is not stiff for these parameters (its fastest rate is (beta - 1) / tauc), so a
-    picosecond step is stable and far inside the fit's accuracy.
+    All edges run at once, each from its own rest, by a fixed-step RK4 on inputs sampled
+    at half steps. The comparator is not stiff for these parameters (its fastest rate is
+    (beta - 1) / tauc), so a picosecond step is stable and far inside the fit's accuracy.
     """
-    before = np.array([edge.before for edge in edges])
-    after = np.array([edge.after for edge in edges])
-    ramp = np.array([edge.ramp for edge in edges])
-    crossing = np.array([edge.crossing - edge.start for edge in edges])
+    moments = np.array([edge.crossing - edge.start for edge in edges])
     rising = np.array([edge.rising for edge in edges])
-    omega = 2 * math.pi * stage.pole_hz
+    span = float(np.max(moments)) + allowance
+    half = np.arange(int(np.ceil(span / step)) * 2 + 3) * step / 2
     limit, gain_v = stage.limit_v, stage.gain
+    drive = np.array([limit * np.tanh(gain_v * edge.value(half) / limit) for edge in edges])
+    omega = 2 * math.pi * stage.pole_hz
     kc, beta = comparator.kc, comparator.beta
 
-    def drive(t):
-        fraction = np.clip(t / ramp, 0.0, 1.0)
-        return limit * np.tanh(gain_v * (before + (after - before) * fraction) / limit)
-
-    def slope(t, gain, comp, buffer):
-        dgain = omega * (drive(t) - gain)
+    def slope(index, gain, comp, buffer):
+        dgain = omega * (drive[:, index] - gain)
         target = np.tanh(kc * gain + beta * comp)
         dcomp = (target - comp) / np.where(target > comp, comparator.tauc_rise, comparator.tauc_fall)
         tbuffer = np.where(comp > buffer, comparator.trise, comparator.tfall)
         return dgain, dcomp, (comp - buffer) / tbuffer
 
-    # rest before each ramp, on the branch that the previous edge left
-    gain = drive(0.0)
-    comp = np.where(rising, -1.0, 1.0)
+    # rest before each edge, on the branch that the input left it in
+    gain = drive[:, 0].copy()
+    comp = np.array([1.0 if edge.starts_high else -1.0 for edge in edges])
     for _ in range(200):
         comp = np.tanh(kc * gain + beta * comp)
     buffer = comp.copy()
     found = np.full(len(edges), np.nan)
-    time = 0.0
-    while time < span and np.any(np.isnan(found)):
-        k1 = slope(time, gain, comp, buffer)
-        k2 = slope(time + step / 2, *(x + step / 2 * k for x, k in zip((gain, comp, buffer), k1)))
-        k3 = slope(time + step / 2, *(x + step / 2 * k for x, k in zip((gain, comp, buffer), k2)))
-        k4 = slope(time + step, *(x + step * k for x, k in zip((gain, comp, buffer), k3)))
-        new = [x + step / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip((gain, comp, buffer), k1, k2, k3, k4)]
-        crossed = np.isnan(found) & (np.where(rising, buffer <= 0, buffer >= 0)) & \
-            (np.where(rising, new[2] > 0, new[2] < 0))
+    state = (gain, comp, buffer)
+    for count in range(half.size // 2 - 1):
+        time = count * step
+        k1 = slope(2 * count, *state)
+        k2 = slope(2 * count + 1, *(x + step / 2 * k for x, k in zip(state, k1)))
+        k3 = slope(2 * count + 1, *(x + step / 2 * k for x, k in zip(state, k2)))
+        k4 = slope(2 * count + 2, *(x + step * k for x, k in zip(state, k3)))
+        new = tuple(x + step / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        old_buffer, new_buffer = state[2], new[2]
+        crossed = np.isnan(found) & (time + step > moments) & np.where(
+            rising, (old_buffer <= 0) & (new_buffer > 0), (old_buffer >= 0) & (new_buffer < 0))
         if np.any(crossed):
-            fraction = buffer[crossed] / (buffer[crossed] - new[2][crossed])
+            fraction = old_buffer[crossed] / (old_buffer[crossed] - new_buffer[crossed])
             found[crossed] = time + step * fraction
-        gain, comp, buffer = new
-        time += step
+        state = new
+        if not np.any(np.isnan(found)):
+            break
     if np.any(np.isnan(found)):
         raise FitError("the model's buffer does not cross zero within the run")
-    return found - crossing
+    return found - moments
 
 
-def fit_comparator(stage, hysteresis_v, edges, delays, start=None):
+def fit_comparator(stage, hysteresis_v, edges, delays, start=None, fall_weight=FALL_WEIGHT):
     """beta and the comparator's and buffer's time constants from the delays of each input ramp.
 
     The ramps must be moved so that their trips sit symmetrically about zero, as the
@@ -332,6 +334,7 @@ def fit_comparator(stage, hysteresis_v, edges, delays, start=None):
         raise FitError("each ramp needs exactly one delay")
     _finite("the comparator delays", delays)
     measured = np.asarray(delays, dtype=float)
+    weights = np.array([1.0 if edge.rising else fall_weight for edge in edges])
     start = start or COMPARATOR_START
 
     def build(vector):
@@ -345,12 +348,13 @@ def fit_comparator(stage, hysteresis_v, edges, delays, start=None):
             modelled = comparator_delays(stage, build(vector), edges)
         except FitError:
             return np.full(measured.size, 10.0)
-        return (modelled - measured) / 1e-9
+        return weights * (modelled - measured) / 1e-9
 
     vector = [math.log(start.beta - 1)] + [math.log(value) for value in
                                            (start.tauc_rise, start.tauc_fall, start.trise, start.tfall)]
     result = least_squares(residuals, vector, diff_step=1e-3, max_nfev=COMPARATOR_EVALUATIONS, ftol=1e-4,
                            xtol=1e-4)
     comparator = build(result.x)
-    rms = float(np.sqrt(np.mean(result.fun ** 2))) * 1e-9
+    modelled = comparator_delays(stage, comparator, edges)
+    rms = float(np.sqrt(np.mean((modelled - measured) ** 2)))
     return comparator, rms

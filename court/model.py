@@ -5,6 +5,8 @@ transistor channel transient at the operating threshold and hysteresis code, and
 walk correction is fitted on one set of charges and judged on charges that it never saw.
 """
 
+import dataclasses
+import math
 import sys
 from dataclasses import dataclass
 
@@ -28,6 +30,7 @@ REPORT_CHARGES = (6e-15, 10e-15, 20e-15)
 MODEL_STOP = 30e-9
 MODEL_STEP = 2e-12
 WALK_DEGREE = 3
+UNIT_NOISE = 1e-9
 
 
 @dataclass
@@ -124,6 +127,18 @@ echo "{name}_done = 1"
     return integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *procedure.NOISE_BAND)
 
 
+def fit_preamp_noise(corner, folder, parameters, target_v):
+    """Preamplifier input noise that brings the model's total at the gain stage to the transistors' total."""
+    quiet = model_noise(corner, folder, dataclasses.replace(parameters, preamp_noise=0.0), "model_noise_quiet")
+    unit = model_noise(corner, folder, dataclasses.replace(parameters, preamp_noise=UNIT_NOISE), "model_noise_unit")
+    if not unit > quiet:
+        raise ngspice.SpiceError("the model's preamplifier noise does not reach the gain stage")
+    if target_v <= quiet:
+        raise ngspice.SpiceError(f"the model without preamplifier noise already gives {quiet * 1e3:.3g} mV,"
+                                 f" above the transistors' {target_v * 1e3:.3g} mV")
+    return UNIT_NOISE * math.sqrt((target_v ** 2 - quiet ** 2) / (unit ** 2 - quiet ** 2))
+
+
 def model_delays(corner, folder, parameters, edges, stop):
     """The model discriminator alone on the delay run's input."""
     points = blocks.stimulus_points(edges, stop)
@@ -149,46 +164,118 @@ echo "model_delay_done = 1"
 
 
 def centred(edges, centre):
-    return [blocks.Edge(edge.start, edge.before - centre, edge.after - centre, edge.ramp, edge.trip - centre,
-                        edge.overdrive, edge.rising) for edge in edges]
+    """The edges moved so that the trips sit symmetrically about zero, as the model's do."""
+    moved = []
+    for edge in edges:
+        shape = None if edge.shape is None else (edge.shape[0], edge.shape[1] - centre)
+        moved.append(dataclasses.replace(edge, before=edge.before - centre, after=edge.after - centre,
+                                         trip=edge.trip - centre, shape=shape))
+    return moved
+
+
+@dataclass
+class FittedChannel:
+    """The operating point, the block runs and the model fitted to them at one corner."""
+
+    point: procedure.OperatingPoint
+    distance_v: float
+    parameters: ModelParameters
+    edges: list
+    delays: list
+    delay_stop: float
+    pulses: list
+    hysteresis_v: float
+    offset_v: float
+    preamp_rms: float
+    clip_rms: float
+    comparator_rms: float
+
+
+def fit_channel(corner, folder):
+    """Operating threshold on transistors, the block runs at its hysteresis code, and the fits."""
+    point = procedure.operating_point(corner, folder)
+    margin = threshold_margin(corner, folder, point)
+
+    distance = (margin.trip_mv - margin.rest_mv) * 1e-3
+    rise, fall, width, transfer, response, noise = blocks.disc_statics(corner, folder, point.hyst_code)
+    pulses = blocks.preamp_pulses(corner, folder, point.hyst_code)
+    hits = [pulse for pulse in pulses if pulse.sensor_pf == 3.0 and pulse.charge in blocks.HIT_CHARGES]
+    delays, edges, delay_stop = blocks.disc_delays(corner, folder, point.hyst_code, rise, fall, hits=hits,
+                                                   distance=distance)
+
+    preamp, preamp_rms, clip_rms = fitting.fit_preamp(pulses)
+    stage = fitting.fit_gain_stage(response["frequency"], response["response_real"], response["response_imag"],
+                                   transfer["input"], transfer["gainout"], noise)
+    offset = (rise + fall) / 2
+    comparator, comparator_rms = fitting.fit_comparator(stage, width, centred(edges, offset), delays)
+    reference = blocks.reference_level(corner.vdd)
+    # the model trips at +width/2, so thr sits that much below the measured trip
+    parameters = ModelParameters(preamp=preamp, stage=stage, comparator=comparator, reference_v=reference,
+                                 threshold_v=reference + distance - width / 2, vdd=corner.vdd)
+    parameters.preamp_noise = fit_preamp_noise(corner, folder, parameters, point.gain_noise_mv * 1e-3)
+    return FittedChannel(point=point, distance_v=distance, parameters=parameters, edges=edges, delays=delays,
+                         delay_stop=delay_stop, pulses=pulses, hysteresis_v=width, offset_v=offset,
+                         preamp_rms=preamp_rms, clip_rms=clip_rms, comparator_rms=comparator_rms)
+
+
+def fitted_figures(fitted):
+    preamp, stage = fitted.parameters.preamp, fitted.parameters.stage
+    comparator = fitted.parameters.comparator
+    figures = {
+        "threshold_code": fitted.point.threshold_code,
+        "hyst_code": fitted.point.hyst_code,
+        "threshold_above_rest_mv": fitted.distance_v * 1e3,
+        "disc_hysteresis_mv": fitted.hysteresis_v * 1e3,
+        "disc_offset_mv": fitted.offset_v * 1e3,
+        "fit_rf_kohm": preamp.rf * 1e-3,
+        "fit_cf_ff": preamp.cf * 1e15,
+        "fit_cin_pf": preamp.cin * 1e12,
+        "fit_a0": preamp.a0,
+        "fit_tau_ns": preamp.tau * 1e9,
+        "fit_vclip_mv": preamp.vclip * 1e3,
+        "fit_preamp_rms_pct": fitted.preamp_rms * 100,
+        "fit_clip_rms_pct": fitted.clip_rms * 100,
+        "fit_gain": stage.gain,
+        "fit_gain_pole_mhz": stage.pole_hz * 1e-6,
+        "fit_gain_limit_mv": stage.limit_v * 1e3,
+        "fit_gain_noise_mv": stage.noise_v * 1e3,
+        "fit_gain_en_nv": stage.input_noise * 1e9,
+        "fit_preamp_en_nv": fitted.parameters.preamp_noise * 1e9,
+        "channel_noise_mv": fitted.point.gain_noise_mv,
+        "fit_beta": comparator.beta,
+        "fit_kc_per_v": comparator.kc,
+        "fit_tauc_rise_ps": comparator.tauc_rise * 1e12,
+        "fit_tauc_fall_ps": comparator.tauc_fall * 1e12,
+        "fit_trise_ps": comparator.trise * 1e12,
+        "fit_tfall_ps": comparator.tfall * 1e12,
+        "fit_delay_rms_ps": fitted.comparator_rms * 1e12,
+    }
+    for pulse in fitted.pulses:
+        figures[f"peak_{pulse.charge * 1e15:g}fc_{pulse.sensor_pf:g}pf_mv"] = float(np.max(pulse.sig)) * 1e3
+    return figures
 
 
 def main():
     corner = Corner()
     folder = corner.folder
-    figures = {}
+    fitted = fit_channel(corner, folder)
+    parameters = fitted.parameters
+    point = fitted.point
 
-    # operating threshold and the transistor channel at 10 fC
-    point = procedure.operating_point(corner, folder)
-    margin = threshold_margin(corner, folder, point)
+    # transistor channel at 10 fC, at the operating threshold and hysteresis code
     table = procedure.transient(corner, folder, "agreement", point.threshold_code, point.hyst_code,
                                 AGREEMENT_STOP, AGREEMENT_STEP, hits=((AGREEMENT_CHARGE, HIT_START),))
     toa_channel, tot_channel = hit_edges(table["time"], table["v(out)"], corner.vdd / 2, HIT_START,
                                          AGREEMENT_CHARGE)
 
-    # block runs
-    rise, fall, width, transfer, response, noise = blocks.disc_statics(corner, folder, point.hyst_code)
-    delays, edges, delay_stop = blocks.disc_delays(corner, folder, point.hyst_code, rise, fall)
-    pulses = blocks.preamp_pulses(corner, folder, point.hyst_code)
-
-    # fits
-    preamp, preamp_rms, clip_rms = fitting.fit_preamp(pulses)
-    stage = fitting.fit_gain_stage(response["frequency"], response["response_real"], response["response_imag"],
-                                   transfer["input"],
-                                   transfer["gainout"], noise)
-    model_edges = centred(edges, (rise + fall) / 2)
-    comparator, comparator_rms = fitting.fit_comparator(stage, width, model_edges, delays)
-    reference = blocks.reference_level(corner.vdd)
-    distance = (margin.trip_mv - margin.rest_mv) * 1e-3
-    # the model trips at +width/2, so thr sits that much below the measured trip
-    parameters = ModelParameters(preamp=preamp, stage=stage, comparator=comparator, reference_v=reference,
-                                 threshold_v=reference + distance - width / 2, vdd=corner.vdd)
-
     # model against transistors
-    modelled_delays = model_delays(corner, folder, parameters, model_edges, delay_stop)
+    model_edges = centred(fitted.edges, fitted.offset_v)
+    modelled_delays = model_delays(corner, folder, parameters, model_edges, fitted.delay_stop)
     agreement = model_hits(corner, folder, parameters, (AGREEMENT_CHARGE,) + REPORT_CHARGES, "model_report")
-    figures["toa_error_ps"] = abs(agreement[0][0] - toa_channel) * 1e12
-    figures["tot_error_ps"] = abs(agreement[0][1] - tot_channel) * 1e12
+    figures = {
+        "toa_error_ps": abs(agreement[0][0] - toa_channel) * 1e12,
+        "tot_error_ps": abs(agreement[0][1] - tot_channel) * 1e12,
+    }
 
     # walk correction: fitted on the calibration charges, judged on fresh ones
     calibration = model_hits(corner, folder, parameters, CALIBRATION_CHARGES, "model_calibration")
@@ -199,45 +286,15 @@ def main():
     figures["walk_residual_ps"] = walk.residual_rms(correction, judged[:, 0], judged[:, 1]) * 1e12
     figures["walk_span_ps"] = (judged[:, 0].max() - judged[:, 0].min()) * 1e12
     figures["test_charges"] = len(charges)
-
-    figures.update({
-        "toa_10fc_channel_ns": toa_channel * 1e9,
-        "tot_10fc_channel_ns": tot_channel * 1e9,
-        "threshold_code": point.threshold_code,
-        "hyst_code": point.hyst_code,
-        "threshold_above_rest_mv": distance * 1e3,
-        "disc_hysteresis_mv": width * 1e3,
-        "disc_offset_mv": (rise + fall) / 2 * 1e3,
-        "fit_rf_kohm": preamp.rf * 1e-3,
-        "fit_cf_ff": preamp.cf * 1e15,
-        "fit_cin_pf": preamp.cin * 1e12,
-        "fit_a0": preamp.a0,
-        "fit_tau_ns": preamp.tau * 1e9,
-        "fit_vclip_mv": preamp.vclip * 1e3,
-        "fit_preamp_rms_pct": preamp_rms * 100,
-        "fit_clip_rms_pct": clip_rms * 100,
-        "fit_gain": stage.gain,
-        "fit_gain_pole_mhz": stage.pole_hz * 1e-6,
-        "fit_gain_limit_mv": stage.limit_v * 1e3,
-        "fit_gain_noise_mv": stage.noise_v * 1e3,
-        "fit_gain_en_nv": stage.input_noise * 1e9,
-        "fit_beta": comparator.beta,
-        "fit_kc_per_v": comparator.kc,
-        "fit_tauc_rise_ps": comparator.tauc_rise * 1e12,
-        "fit_tauc_fall_ps": comparator.tauc_fall * 1e12,
-        "fit_trise_ps": comparator.trise * 1e12,
-        "fit_tfall_ps": comparator.tfall * 1e12,
-        "fit_delay_rms_ps": comparator_rms * 1e12,
-    })
-    for edge, measured, modelled in zip(edges, delays, modelled_delays):
-        name = edge.name
-        figures[f"delay_{name}_ps"] = measured * 1e12
-        figures[f"model_delay_{name}_ps"] = modelled * 1e12
+    figures["toa_10fc_channel_ns"] = toa_channel * 1e9
+    figures["tot_10fc_channel_ns"] = tot_channel * 1e9
+    figures.update(fitted_figures(fitted))
+    for edge, measured, modelled in zip(fitted.edges, fitted.delays, modelled_delays):
+        figures[f"delay_{edge.name}_ps"] = measured * 1e12
+        figures[f"model_delay_{edge.name}_ps"] = modelled * 1e12
     for charge, (toa, tot) in zip(REPORT_CHARGES, agreement[1:]):
         figures[f"model_toa_{charge * 1e15:g}fc_ns"] = toa * 1e9
         figures[f"model_tot_{charge * 1e15:g}fc_ns"] = tot * 1e9
-    for pulse in pulses:
-        figures[f"peak_{pulse.charge * 1e15:g}fc_{pulse.sensor_pf:g}pf_mv"] = float(np.max(pulse.sig)) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -146,7 +146,7 @@ def test_fast_comparator_leaves_the_buffer_delay_for_each_edge():
     stage = GainStage(gain=5.0, pole_hz=1e12, limit_v=0.8, noise_v=1e-3)
     comparator = Comparator(beta=2.0, tauc_rise=1e-13, tauc_fall=1e-13, trise=300e-12, tfall=700e-12)
     comparator.kc = fitting.comparator_gain(2.0, 1e-3, stage)
-    rise, fall = fitting.comparator_delays(stage, comparator, steps(), step=0.1e-12, span=3e-9)
+    rise, fall = fitting.comparator_delays(stage, comparator, steps(), step=0.1e-12, allowance=3e-9)
     # the input crosses its trip a third of the way up the 10 ps ramp and the buffer takes tau ln 2
     assert rise == pytest.approx(300e-12 * math.log(2), abs=5e-12)
     assert fall == pytest.approx(700e-12 * math.log(2), abs=5e-12)
@@ -161,10 +161,10 @@ def test_comparator_fit_recovers_known_delays():
              Edge(0.0, -10e-3, 20.3e-3, 100e-12, 0.3e-3, 20e-3, True),
              Edge(0.0, 20.3e-3, -20.3e-3, 100e-12, -0.3e-3, 20e-3, False),
              Edge(0.0, -10e-3, 40.3e-3, 1.5e-9, 0.3e-3, 40e-3, True)]
-    delays = fitting.comparator_delays(stage, known, edges, span=12e-9)
+    delays = fitting.comparator_delays(stage, known, edges, allowance=10e-9)
     start = Comparator(beta=1.03, tauc_rise=80e-12, tauc_fall=50e-12, trise=400e-12, tfall=1100e-12)
     found, rms = fitting.fit_comparator(stage, 0.6e-3, edges, delays, start=start)
-    modelled = fitting.comparator_delays(stage, found, edges, span=12e-9)
+    modelled = fitting.comparator_delays(stage, found, edges, allowance=10e-9)
     assert rms < 5e-12
     assert np.max(np.abs(modelled - delays)) < 10e-12
 
