@@ -21,9 +21,9 @@ OVERDRIVES = (2e-3, 5e-3, 20e-3)
 # time for each overdrive's edge to settle before the next, about three times the delay at tt
 DELAY_HOLDS = {2e-3: 15e-9, 5e-3: 8e-9, 20e-3: 5e-9, 50e-3: 5e-9}
 DELAY_RAMP = 100e-12
-# a hit's edges: up 40 mV past the trip in 1.5 ns, and down in 20 ns, as the pulse's tail
-# (overdrive, ramp time, hold) for the rise and for the fall
-SLOPES = (((40e-3, 1.5e-9, 6e-9), (10e-3, 20e-9, 28e-9)),)
+# slow edges, as (overdrive, ramp time, hold) for the rise and for the fall; the recorded
+# hits below stand for them
+SLOPES = ()
 # recorded hits from the preamplifier run, replayed on sig after a pause at their rest
 HIT_CHARGES = (6e-15, 10e-15, 20e-15)
 HIT_SETTLE = 3e-9

@@ -17,9 +17,11 @@ COUPLING_F = 3e-12
 BIAS_OHM = 4.8e6
 SIG_LOAD_F = 0.2e-12
 PULSE_BASE = 0.5e-9
-PREAMP_GRID = 5e-12
+PREAMP_GRID = 10e-12
+# the linear fit looks at the first part of each pulse, where thresholds are crossed
+PREAMP_FIT_WINDOW = 12e-9
 CLIP_STRIDE = 4
-COMPARATOR_STEP = 2e-12
+COMPARATOR_STEP = 4e-12
 COMPARATOR_EVALUATIONS = 40
 # TOA comes from the rising edges, so the falling ones weigh less in the fit
 FALL_WEIGHT = 0.3
@@ -120,10 +122,10 @@ def preamp_response(preamp, times, charge, sensor_f):
     return solution.y[2]
 
 
-def uniform(pulse, step):
-    """A recorded pulse on a uniform grid from the hit's start."""
+def uniform(pulse, step, window):
+    """The first window of a recorded pulse on a uniform grid from the hit's start."""
     _finite("a preamplifier pulse", pulse.time, pulse.sig)
-    count = int(np.floor(pulse.time[-1] / step)) + 1
+    count = int(np.floor(min(pulse.time[-1], window) / step)) + 1
     times = np.arange(count) * step
     return times, np.interp(times, pulse.time, pulse.sig)
 
@@ -141,7 +143,7 @@ def fit_preamp(pulses, clip_charge=50e-15, step=PREAMP_GRID, start=PREAMP_START)
         raise FitError("the fit needs two pulses or more below the clip and one above it")
     samples = []
     for pulse in small:
-        times, sig = uniform(pulse, step)
+        times, sig = uniform(pulse, step, PREAMP_FIT_WINDOW)
         peak = float(np.max(sig))
         if not peak > 0:
             raise FitError(f"the {pulse.charge * 1e15:g} fC pulse never rises above its rest")

@@ -1,4 +1,4 @@
-"""Results table for the README from a sign-off run's folder."""
+"""Results table for the README and the datasheet from a sign-off run's folder."""
 
 import argparse
 import csv
@@ -9,6 +9,8 @@ import tomllib
 
 CORNERS = ("tt_1v20_27c", "ss_1v14_m30c", "ss_1v14_50c", "ff_1v26_m30c", "ff_1v26_50c")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
+# benches whose figures come from the channel model, fitted to block runs at each corner
+MODEL_BENCHES = ("model",)
 
 
 def read_values(path):
@@ -68,15 +70,38 @@ def spread(samples):
     return f"{min(samples):.3g} to {max(samples):.3g} ({len(samples)} samples)"
 
 
-def table(values, rows, netlists):
-    lines = ["| row | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+def source(bench, netlist_text):
+    if bench in MODEL_BENCHES:
+        return f"model, fitted to runs on {netlist_text}"
+    return netlist_text
+
+
+def cells_of(values, rows, netlists):
+    """Each row's unit, netlist and one cell a corner."""
+    result = []
     for row in rows:
         entry = values.get(row)
         if entry is None:
-            lines.append(f"| {row} | | | " + " | ".join("not run" for _ in CORNERS) + " |")
+            result.append((row, "", "", ["not run"] * len(CORNERS)))
             continue
         cells = [spread(entry["by_corner"][corner]) if corner in entry["by_corner"] else "" for corner in CORNERS]
-        lines.append(f"| {row} | {entry['unit']} | {netlists[row]} | " + " | ".join(cells) + " |")
+        result.append((row, entry["unit"], netlists[row], cells))
+    return result
+
+
+def table(values, rows, netlists):
+    lines = ["| row | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    for row, unit, netlist_text, cells in cells_of(values, rows, netlists):
+        lines.append(f"| {row} | {unit} | {netlist_text} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def rst_table(values, rows, netlists):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit", "     - netlist"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for row, unit, netlist_text, cells in cells_of(values, rows, netlists):
+        lines += [f"   * - {row}", f"     - {unit}", f"     - {netlist_text}"]
+        lines += [f"     - {cell}" for cell in cells]
     return "\n".join(lines)
 
 
@@ -85,11 +110,13 @@ def main(argv=None):
     parser.add_argument("run", help="folder of a sign-off run, such as build/signoff/court")
     parser.add_argument("config", help="the configuration that the run took")
     parser.add_argument("rows", nargs="+", help="rows in the order to print")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText list table in place of Markdown")
     arguments = parser.parse_args(argv)
     values = read_values(pathlib.Path(arguments.run) / "spec" / "values.csv")
     benches = row_benches(arguments.config)
-    netlists = {row: netlist(arguments.run, benches[row]) for row in arguments.rows if row in values}
-    print(table(values, arguments.rows, netlists))
+    netlists = {row: source(benches[row], netlist(arguments.run, benches[row]))
+                for row in arguments.rows if row in values}
+    print((rst_table if arguments.rst else table)(values, arguments.rows, netlists))
     return 0
 
 

@@ -365,3 +365,38 @@ Sign-off run past 30 minutes
    rows with samples now stand before the hysteresis rows. That order has not been timed in a
    whole run yet.
 
+
+   A whole run of commit 3c62988, started on a loaded machine, showed where the time goes:
+   the 35 runs of the hysteresis bench held about 45% of all run time, the ten timing runs
+   about 30% and the five channel runs about 15%. Two changes followed. The hysteresis
+   bench's slow triangle now runs at a 20 ns maximum step instead of 5 ns, which gave the
+   same widths within 1% at tt (code 3 6.87 against 6.91 mV, code 0 0.0706 against 0.0708 mV)
+   in a third of the time. The two timing rows with samples moved to a bench of their own
+   (``operating``), which runs the procedure and one 6 fC hit, so the mismatch samples no
+   longer repeat the 6 pF hit and the baseline transients.
+
+Channel model
+-------------
+
+Comparator delay with one time constant
+   The first model comparator had a single time constant for both directions. Fitted to the
+   delays of 2, 5 and 20 mV steps at tt, its errors alternated in sign between the rising and
+   falling edge of each step (-129 and +155 ps at 2 mV) because the circuit's comparator
+   slews at different rates up and down. The comparator state now has a time constant for
+   each direction, as the buffer already had, and the same fit misses by 35 ps at most.
+
+Model fast on a real hit
+   Fitted to steps alone, the model reached the threshold on a 10 fC hit 21 ps early at tt
+   and 42 ps early at ss_1v14_50c, against 30 ps allowed. The steps put the comparator in a
+   regime that a hit never reaches: a hit crosses the trip on a slope that slows towards its
+   peak. The discriminator's delay run now also replays the 6, 10 and 20 fC pulses recorded
+   by the preamplifier run, resting at the operating threshold's distance below the trip, and
+   the fit weighs the rising edges fully and the falling ones at 0.3. At tt the model's TOA
+   then came within 2 ps of the transistor channel.
+
+Preamplifier fit too slow
+   The first preamplifier fit integrated the clipped equations with solve_ivp at every
+   step of the optimiser and took 270 s at tt. The four linear parameters are now fitted
+   with the state-space response (scipy's lsim, exact for the triangular current on a 5 ps
+   grid), and only the clip level is fitted on the 100 fC pulse with the full equations.
+   The fit takes about 45 s.

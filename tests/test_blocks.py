@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from court.blocks import Edge, cut_pulse, delay_edges, edge_delays, stimulus_points
+from court.blocks import Edge, PulseRecord, cut_pulse, delay_edges, edge_delays, stimulus_points
 from court.model import hit_edges
 from court.ngspice import SpiceError
 
@@ -34,12 +34,38 @@ def test_edges_alternate_and_cross_their_own_trip():
     assert points[-1][0] == stop
 
 
-def test_edge_names_tell_step_from_slope():
-    edges, _ = delay_edges(0.4e-3, -0.3e-3)
+def test_edge_names_tell_steps_slopes_and_hits_apart():
+    time = np.linspace(0, 20e-9, 2001)
+    pulse = PulseRecord(time=time, sig=shaped(time), charge=10e-15, start=0.0, sensor_pf=3.0)
+    slopes = (((40e-3, 1.5e-9, 6e-9), (10e-3, 20e-9, 28e-9)),)
+    edges, _ = delay_edges(0.4e-3, -0.3e-3, slopes=slopes, hits=[pulse], distance=3e-3)
     names = [edge.name for edge in edges]
     assert names[:2] == ["rise_step_2mv", "fall_step_2mv"]
     assert "rise_slope_40mv" in names and "fall_slope_10mv" in names
+    assert names[-2:] == ["rise_hit_10fc", "fall_hit_10fc"]
     assert len(set(names)) == len(names)
+
+
+def shaped(time, peak=0.04, tau=1e-9):
+    """CR-RC pulse peaking at tau."""
+    return peak * time / tau * np.exp(1 - time / tau)
+
+
+def test_hit_edges_cross_on_the_rise_and_on_the_tail():
+    time = np.linspace(0, 20e-9, 2001)
+    pulse = PulseRecord(time=time, sig=shaped(time), charge=10e-15, start=0.0, sensor_pf=3.0)
+    edges, stop = delay_edges(0.4e-3, -0.3e-3, hits=[pulse], distance=3e-3)
+    rise, fall = edges[-2:]
+    assert rise.start == fall.start and rise.before == pytest.approx(0.4e-3 - 3e-3)
+    # the input reaches the rising trip 3 mV over rest on the rise, and the falling trip
+    # 2.3 mV over rest on the tail
+    fine = np.linspace(0, 20e-9, 2000001)
+    rise_at = fine[np.argmax(shaped(fine) > 3e-3)]
+    fall_at = fine[np.nonzero(shaped(fine) > 2.3e-3)[0][-1]]
+    assert rise.crossing - rise.start == pytest.approx(rise_at, abs=50e-12)
+    assert fall.crossing - fall.start == pytest.approx(fall_at, abs=50e-12)
+    assert not rise.starts_high and not fall.starts_high
+    assert stop > fall.start + 20e-9
 
 
 # delays read from out

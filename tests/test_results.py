@@ -1,5 +1,6 @@
 import pytest
 
+from court import results
 from court.results import main, netlist, read_values, row_benches, table
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -83,3 +84,19 @@ def test_table_from_a_run_marks_each_row(tmp_path, capsys):
     main([str(run), str(config), "hyst_low", "bias_startup"])
     lines = capsys.readouterr().out.splitlines()
     assert "| extracted court_disc |" in lines[2] and "| schematic |" in lines[3]
+
+
+def test_model_rows_say_that_they_come_from_the_model():
+    assert results.source("model", "extracted court_disc") == "model, fitted to runs on extracted court_disc"
+    assert results.source("timing", "extracted court_disc") == "extracted court_disc"
+
+
+def test_rst_table_holds_every_corner_cell_in_order():
+    values = {"power": {"unit": "mW", "by_corner": {"tt_1v20_27c": [1.28], "ff_1v26_50c": [1.5, 1.4]}}}
+    text = results.rst_table(values, ["power", "missing"], {"power": "schematic"})
+    lines = text.splitlines()
+    assert lines[0] == ".. list-table::"
+    power = lines.index("   * - power")
+    assert lines[power + 1:power + 3 + len(results.CORNERS)] == [
+        "     - mW", "     - schematic", "     - 1.28", "     - ", "     - ", "     - ", "     - 1.4 to 1.5 (2 samples)"]
+    assert "     - not run" in lines
