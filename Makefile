@@ -6,7 +6,7 @@ CORNER ?= tt_1v20_27c
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout layout-png model signoff crossed clean
+.PHONY: sim test pytest layout layout-png model signoff crossed plots clean
 
 sim:
 	signoff sim signoff/court.toml channel --corner $(CORNER)
@@ -60,6 +60,14 @@ crossed:
 	    echo "$$0 $$1: $$(( $$(date +%s) - start )) s"'
 	$(PYTHON) -m court.corners $(CROSSED_DIR) $(CROSSED_CONFIG) --benches $(CROSSED_BENCHES) \
 	  --corners $(CROSSED_CORNERS) --output doc/corners.rst
+
+# Datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run and
+# the sweep records. Nothing is simulated here.
+PLOT_RUN ?= build/signoff/court/spec
+PLOT_SWEEP ?= build/sweep
+
+plots:
+	$(PYTHON) -m court.plots --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --output doc/plots
 
 clean:
 	rm -rf build

@@ -90,6 +90,7 @@ let dnl_max_lsb = 1000
 let inl_max_lsb = 1000
 let monotonic = 0
 if bad = 0
+  wrdata dac_levels.txt level vs vector(256)
   if lsb > 0
     let dnl = steps / lsb - 1
     let dnl_max_lsb = vecmax(abs(dnl))

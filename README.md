@@ -130,7 +130,7 @@ inside the cells: the load gate's 5 pF (58 x 58 um) in court_preamp, the thresho
 ## Running
 
 The project needs the `signoff` command, which is the project's sign-off tool, and ngspice
-with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest
+with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, pytest and matplotlib
 (requirements.txt).
 
 | command | what it does |
@@ -140,6 +140,7 @@ with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy and pytest
 | `make layout-png` | doc/court_disc_layout.png from that GDS, drawn by layout/png.py |
 | `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ |
 | `make crossed` | the short benches at crossed corners (corners/crossed.toml), outside sign-off, into doc/corners.rst |
+| `make plots` | the datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run (`PLOT_RUN=...`) and the sweep records (`PLOT_SWEEP=...`) without simulating |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which also lists every
