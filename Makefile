@@ -6,7 +6,7 @@ CORNER ?= tt_1v20_27c
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout layout-png model signoff crossed sweep clean
+.PHONY: sim test pytest layout layout-png model signoff crossed sweep plots clean
 
 sim:
 	signoff sim signoff/court.toml channel --corner $(CORNER)
@@ -76,6 +76,14 @@ sweep: layout model
 	signoff sim records/sweep.toml sweep --corner $(SWEEP_CORNER) --samples 0 -j 1 --out $(SWEEP_DIR)/run \
 	  > $(SWEEP_DIR)/sweep.log 2>&1; status=$$?; cat $(SWEEP_DIR)/sweep.log; \
 	  cp $(SWEEP_DIR)/run/spec/sweep/$(SWEEP_CORNER)/*.csv $(SWEEP_DIR)/ 2>/dev/null; exit $$status
+
+# Datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run and
+# the sweep records. Nothing is simulated here.
+PLOT_RUN ?= build/signoff/court/spec
+PLOT_SWEEP ?= build/sweep
+
+plots:
+	$(PYTHON) -m court.plots --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --output doc/plots
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ foreach code 0 1 2 3
   * The triangle moves 0.05 mV in a 20 ns step, and ngspice shortens the step
   * at each decision, so the widths agree with a 5 ns step within 1% (tt,
   * code 3 6.87 against 6.91 mV) at a third of the run time.
-  tran 20n $&sweep_time
+  tran 10n $&sweep_time
 
   * Preset the edge times, because a failed meas leaves them untouched.
   let t_rise = -1
