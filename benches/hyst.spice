@@ -67,9 +67,10 @@ foreach code 0 1 2 3
     alter vh0 dc=$high
     alter vh1 dc=$high
   end
-  * The triangle moves 0.05 mV in a 20 ns step, and ngspice shortens the step
-  * at each decision, so the widths agree with a 5 ns step within 1% (tt,
-  * code 3 6.87 against 6.91 mV) at a third of the run time.
+  * The triangle moves 0.025 mV in a 10 ns step, and ngspice shortens the step
+  * at each decision, so the widths agree with a 5 ns step within 0.1% at tt
+  * (code 3 6.907 against 6.908 mV) in under half the run time. At 20 ns an
+  * ideal comparator's width came out up to 0.06 mV short.
   tran 10n $&sweep_time
 
   * Preset the edge times, because a failed meas leaves them untouched.

@@ -369,9 +369,10 @@ Sign-off run past 30 minutes
    A whole run of commit 3c62988, started on a loaded machine, showed where the time goes:
    the 35 runs of the hysteresis bench held about 45% of all run time, the ten timing runs
    about 30% and the five channel runs about 15%. Two changes followed. The hysteresis
-   bench's slow triangle now runs at a 20 ns maximum step instead of 5 ns, which gave the
-   same widths within 1% at tt (code 3 6.87 against 6.91 mV, code 0 0.0706 against 0.0708 mV)
-   in a third of the time. The two timing rows with samples moved to a bench of their own
+   bench's slow triangle now runs at a 10 ns maximum step instead of 5 ns, which gave the
+   same widths within 0.1% at tt (code 3 6.907 against 6.908 mV, code 0 0.0708 mV at both) in
+   under half the time. A 20 ns step was faster still, but it read the stand-in
+   comparator's 0.3 mV width as 0.24 mV in the bench's own tests, so it was not kept. The two timing rows with samples moved to a bench of their own
    (``operating``), which runs the procedure and one 6 fC hit, so the mismatch samples no
    longer repeat the 6 pF hit and the baseline transients.
 
