@@ -49,8 +49,8 @@ def write_spiceinit(folder, model=False):
     osdi_dir = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     stdcell_dir = pdk_root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for model in OSDI_MODELS:
-        path = osdi_dir / model
+    for name in OSDI_MODELS:
+        path = osdi_dir / name
         if not path.is_file():
             raise SpiceError(f"compiled model missing: {path}")
         lines.append(f"osdi {path}")

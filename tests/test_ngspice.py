@@ -3,6 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from court import ngspice
 from court.ngspice import SpiceError, check_log, parse_figures, read_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -38,3 +39,34 @@ def test_garbled_tables_fail():
         read_table(CASES / "sweep_good.txt", ["v(thr)"])
     with pytest.raises(SpiceError):
         read_table(CASES / "no_such_file.txt", ["v-sweep"])
+
+
+def test_channel_model_is_loaded_only_when_asked(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    ngspice.write_spiceinit(tmp_path)
+    assert ngspice.MODEL_OSDI not in (tmp_path / ".spiceinit").read_text()
+
+
+def test_channel_model_comes_from_the_sign_off_start_up_file(tmp_path, monkeypatch):
+    built = tmp_path / "court_channel.osdi"
+    built.write_bytes(b"")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(f"osdi /opt/pdk/psp103.osdi\nosdi '{built}'\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    run = tmp_path / "run"
+    run.mkdir()
+    ngspice.write_spiceinit(run, model=True)
+    assert f"osdi {built}" in (run / ".spiceinit").read_text().splitlines()
+
+
+def test_missing_channel_model_fails(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("osdi /opt/pdk/psp103.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.write_spiceinit(tmp_path, model=True)
+    (init / ".spiceinit").write_text(f"osdi '{tmp_path / 'gone' / 'court_channel.osdi'}'\n")
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.write_spiceinit(tmp_path, model=True)
