@@ -54,7 +54,8 @@ def model_cards(parameters):
         f".model court_gain court_gain_model cin={fitting.SIG_LOAD_F:g} again={stage.gain:.6g}"
         f" fgain={stage.pole_hz:.6g} vlimit={stage.limit_v:.6g} en={stage.input_noise:.6g}",
         f".model court_cmp court_comparator_model kc={comparator.kc:.6g} beta={comparator.beta:.6g}"
-        f" tauc_rise={comparator.tauc_rise:.6g} tauc_fall={comparator.tauc_fall:.6g} trise={comparator.trise:.6g} tfall={comparator.tfall:.6g}"
+        f" tauc_rise={comparator.tauc_rise:.6g} tauc_fall={comparator.tauc_fall:.6g}"
+        f" trise={comparator.trise:.6g} tfall={comparator.tfall:.6g}"
         f" vdd={parameters.vdd:.6g}",
     ]) + "\n"
 
@@ -91,7 +92,8 @@ destroy all
 """
     body += f'echo "{name}_done = 1"\n'
     deck = channel_model_deck(corner, parameters, sensor_pf)
-    ngspice.run(deck + procedure.control("save v(out) v(gain)\n" + body), folder, name, required=(f"{name}_done",), osdi=True)
+    ngspice.run(deck + procedure.control("save v(out) v(gain)\n" + body), folder, name, required=(f"{name}_done",),
+                osdi=True)
     results = []
     for index, charge in enumerate(charges):
         table = ngspice.read_table(folder / f"{name}_{index}.txt", ["time", "v(out)", "v(gain)"])

@@ -17,6 +17,7 @@ from court.edges import crossings, slope_at
 CHARGES_FC = tuple(float(value) for value in np.round(np.geomspace(1, 100, 41), 2))
 SENSORS_PF = (3.0, 6.0)
 WIDE_DEGREE = 5
+WIDE_FROM_FC = 6.0
 TRANSISTOR_TESTS = 6
 TRANSISTOR_JOBS = 4
 INJECTION_START = 3e-9
@@ -69,6 +70,11 @@ def wide_walk(rows):
     return correction, calibration, inside, residual
 
 
+def walk_rows_of(source, role, charges, hits, correction):
+    return [(source, role, round(charge * 1e15, 4), toa * 1e9, tot * 1e9, correction.correct(toa, tot) * 1e12)
+            for charge, (toa, tot) in zip(charges, hits)]
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -93,7 +99,7 @@ def main():
         for charge, toa, tot, slew in model_record(corner, folder, parameters, charges, sensor_pf,
                                                    f"record_{sensor_pf:g}pf"):
             jitter = noise[sensor_pf] / abs(slew) * 1e12 if np.isfinite(slew) and slew else math.nan
-            record.append((charge * 1e15, sensor_pf, toa * 1e9, tot * 1e9, jitter))
+            record.append((round(charge * 1e15, 4), sensor_pf, toa * 1e9, tot * 1e9, jitter))
     write_csv(folder / "model_record.csv", ("charge_fc", "sensor_pf", "toa_ns", "tot_ns", "jitter_ps"), record)
     figures["noise_3pf_mv"] = noise[3.0] * 1e3
     figures["noise_6pf_mv"] = noise[6.0] * 1e3
@@ -107,10 +113,8 @@ def main():
     calibration = model.model_hits(corner, folder, parameters, calibration_charges, "walk_calibration")
     judged = model.model_hits(corner, folder, parameters, tuple(tests), "walk_test")
     correction = walk.fit(calibration_charges, calibration[:, 0], calibration[:, 1], degree=model.WALK_DEGREE)
-    walk_rows = [("model", "calibration", q * 1e15, toa * 1e9, tot * 1e9, correction.correct(toa, tot) * 1e12)
-                 for q, (toa, tot) in zip(calibration_charges, calibration)]
-    walk_rows += [("model", "test", q * 1e15, toa * 1e9, tot * 1e9, correction.correct(toa, tot) * 1e12)
-                  for q, (toa, tot) in zip(tests, judged)]
+    walk_rows = walk_rows_of("model", "calibration", calibration_charges, calibration, correction)
+    walk_rows += walk_rows_of("model", "test", tests, judged, correction)
     figures["model_walk_residual_ps"] = walk.residual_rms(correction, judged[:, 0], judged[:, 1]) * 1e12
 
     # the same correction on transistors, calibrated on transistors
@@ -125,19 +129,16 @@ def main():
     transistor_cal, transistor_test = found[:len(calibration_charges)], found[len(calibration_charges):]
     transistor_correction = walk.fit(calibration_charges, transistor_cal[:, 0], transistor_cal[:, 1],
                                      degree=model.WALK_DEGREE)
-    walk_rows += [("transistor", "calibration", q * 1e15, toa * 1e9, tot * 1e9,
-                   transistor_correction.correct(toa, tot) * 1e12)
-                  for q, (toa, tot) in zip(calibration_charges, transistor_cal)]
-    walk_rows += [("transistor", "test", q * 1e15, toa * 1e9, tot * 1e9,
-                   transistor_correction.correct(toa, tot) * 1e12)
-                  for q, (toa, tot) in zip(chosen, transistor_test)]
+    walk_rows += walk_rows_of("transistor", "calibration", calibration_charges, transistor_cal,
+                              transistor_correction)
+    walk_rows += walk_rows_of("transistor", "test", chosen, transistor_test, transistor_correction)
     write_csv(folder / "walk.csv", ("source", "role", "charge_fc", "toa_ns", "tot_ns", "residual_ps"), walk_rows)
     figures["transistor_walk_residual_ps"] = walk.residual_rms(transistor_correction, transistor_test[:, 0],
                                                                transistor_test[:, 1]) * 1e12
     figures["transistor_walk_span_ps"] = (transistor_test[:, 0].max() - transistor_test[:, 0].min()) * 1e12
 
     # injection against the sensor at 10 fC, on transistors
-    sensor_10 = transistor_cal[list(calibration_charges).index(10e-15)]
+    sensor_10 = transistor_cal[int(np.argmin(np.abs(np.array(calibration_charges) - 10e-15)))]
     figures["injection_toa_ns"] = injected[0] * 1e9
     figures["injection_tot_ns"] = injected[1] * 1e9
     figures["sensor_toa_10fc_ns"] = sensor_10[0] * 1e9
@@ -158,6 +159,8 @@ def main():
     figures["wide_walk_residual_ps"] = float(np.sqrt(np.mean(np.square(wide_residual)))) * 1e12
     figures["wide_walk_low_fc"] = wide_calibration[0][0]
     figures["wide_walk_high_fc"] = wide_calibration[-1][0]
+    _, _, _, upper_residual = wide_walk([row for row in rows_3pf if row[0] >= WIDE_FROM_FC])
+    figures["wide_walk_from_6fc_residual_ps"] = float(np.sqrt(np.mean(np.square(upper_residual)))) * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -66,8 +66,8 @@ Ports
      - injection enable; low keeps the injection plate at ``vinj``
    * - vinj
      - input
-     - 0 to 0.6 V, analog
-     - injection level; charge is 50 fF times ``vinj``
+     - analog, 0.2 V for 10 fC
+     - injection level; charge is 50 fF times ``vinj``. Only 0.2 V has been simulated
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V

@@ -118,7 +118,9 @@ discriminator is drawn by layout/court_disc.py (50.1 x 49.2 um, doc/court_disc_l
 clean in the kit's DRC and matched in LVS by signoff/court_disc.toml, and every bench that
 uses it simulates its extracted netlist (capacitance only). The other four blocks are
 schematics. The benches are in benches/ (ngspice decks) and court/ (the command benches
-`channel` and `timing`, and the measurement code that they use). doc/design_review.rst holds
+`channel`, `timing`, `operating` and `model`, and the measurement and fitting code that they
+use). The channel model is model/court_channel.va, and court/walk.py is the TOT walk
+correction. doc/datasheet.rst is the datasheet. doc/design_review.rst holds
 the reviews of the plan and of the changes, doc/design_notes.rst the failures met while
 designing, and doc/corners.rst the short benches at crossed corners.
 
@@ -129,8 +131,8 @@ inside the cells: the load gate's 5 pF (58 x 58 um) in court_preamp, the thresho
 
 ## Running
 
-The project needs the `signoff` command, which is the project's sign-off tool, and ngspice
-with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, pytest and matplotlib
+The project needs the `signoff` command, which is the project's sign-off tool, ngspice with
+the IHP SG13G2 kit under `$PDK_ROOT`, and OpenVAF (`openvaf`) for the channel model. Python needs numpy, scipy, pytest and matplotlib
 (requirements.txt).
 
 | command | what it does |
@@ -138,8 +140,11 @@ with the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, pytest and
 | `make sim` | the channel bench at tt (`signoff sim`), `CORNER=...` for another corner |
 | `make layout` | the discriminator's GDS (build/gds/court_disc.gds) from layout/court_disc.py |
 | `make layout-png` | doc/court_disc_layout.png from that GDS, drawn by layout/png.py |
-| `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests, the layout and the model, then `signoff run` on every configuration in signoff/ |
 | `make crossed` | the short benches at crossed corners (corners/crossed.toml), outside sign-off, into doc/corners.rst |
+| `make model` | build/model/court_channel.osdi from model/court_channel.va with OpenVAF |
+| `make sweep` | the long record at tt (records/sweep.toml): the model from 1 to 100 fC on 3 and 6 pF and the walk correction on model and transistors, into build/sweep/ |
+| `make tables` | doc/results.rst, doc/model_table.rst and doc/sweep_table.rst for the datasheet, from the last sign-off run and the sweep |
 | `make plots` | the datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run (`PLOT_RUN=...`) and the sweep records (`PLOT_SWEEP=...`) without simulating |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
