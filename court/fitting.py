@@ -18,8 +18,9 @@ BIAS_OHM = 4.8e6
 SIG_LOAD_F = 0.2e-12
 PULSE_BASE = 0.5e-9
 PREAMP_GRID = 10e-12
-# the linear fit looks at the first part of each pulse, where thresholds are crossed
-PREAMP_FIT_WINDOW = 12e-9
+PREAMP_FIT_WINDOW = 24e-9
+RISE_SPAN = 3e-9
+RISE_WEIGHT = 4.0
 CLIP_STRIDE = 4
 COMPARATOR_STEP = 4e-12
 COMPARATOR_EVALUATIONS = 40
@@ -134,8 +135,9 @@ def fit_preamp(pulses, clip_charge=50e-15, step=PREAMP_GRID, start=PREAMP_START)
     """Preamplifier parameters that best reproduce each recorded pulse at sig.
 
     The pulses below clip_charge set the linear parameters, each weighed by its own
-    peak so that the small charges count as much as the large ones. The larger pulses
-    then set the clip alone.
+    peak so that the small charges count as much as the large ones, and the rising
+    edge, where the threshold is crossed, weighs RISE_WEIGHT times the tail. The larger
+    pulses then set the clip alone.
     """
     small = [pulse for pulse in pulses if pulse.charge < clip_charge]
     large = [pulse for pulse in pulses if pulse.charge >= clip_charge]
@@ -147,7 +149,8 @@ def fit_preamp(pulses, clip_charge=50e-15, step=PREAMP_GRID, start=PREAMP_START)
         peak = float(np.max(sig))
         if not peak > 0:
             raise FitError(f"the {pulse.charge * 1e15:g} fC pulse never rises above its rest")
-        samples.append((times.size, sig, pulse.charge, pulse.sensor_pf * 1e-12, peak))
+        weight = np.where(times < RISE_SPAN, RISE_WEIGHT, 1.0) / peak
+        samples.append((times.size, sig, pulse.charge, pulse.sensor_pf * 1e-12, weight))
     linear_names = ("rf", "cf", "cin", "a0", "tau")
 
     def build(vector, vclip=start.vclip):
@@ -156,14 +159,17 @@ def fit_preamp(pulses, clip_charge=50e-15, step=PREAMP_GRID, start=PREAMP_START)
     def residuals(vector):
         preamp = build(vector)
         parts = []
-        for count, sig, charge, sensor_f, peak in samples:
+        for count, sig, charge, sensor_f, weight in samples:
             _, modelled = preamp_linear(preamp, step, count, charge, sensor_f)
-            parts.append((modelled - sig) / peak)
+            parts.append((modelled - sig) * weight)
         return np.concatenate(parts)
 
     vector = np.log([getattr(start, name) for name in linear_names])
     result = least_squares(residuals, vector, max_nfev=400)
-    linear_rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    fitted = build(result.x)
+    errors = [(preamp_linear(fitted, step, count, charge, sensor_f)[1] - sig) / np.max(sig)
+              for count, sig, charge, sensor_f, _ in samples]
+    linear_rms = float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
 
     clip_samples = [(pulse.time[::CLIP_STRIDE], pulse.sig[::CLIP_STRIDE], pulse.charge, pulse.sensor_pf * 1e-12)
                     for pulse in large]

@@ -395,6 +395,19 @@ Model fast on a real hit
    the fit weighs the rising edges fully and the falling ones at 0.3. At tt the model's TOA
    then came within 2 ps of the transistor channel.
 
+Model late after the preamplifier fit was narrowed
+   With the preamplifier's linear fit cut to the first 12 ns of each pulse on a 10 ps
+   grid, the whole run at every corner put the model's TOA 14 to 26 ps late (ff_1v26_50c
+   26.4 ps against 30 allowed), where the same runs had been 0.1 to 11 ps off. Of the 18 ps
+   at tt, about 11 ps came from the model's pulse reaching the threshold late, because the
+   fit spent its weight on the long tail, and 16 ps from the discriminator deciding faster in
+   the channel than on the replayed pulse. Refitting the same runs' data showed that weighing
+   the replayed hits more only made it worse (32.9 ps at ff_1v26_50c). The fit now runs over
+   24 ns again and weighs the first 3 ns of each pulse four times, which gave 6 to 14 ps on
+   the same data at ff_1v26_50c, ss_1v14_50c and tt, at the cost of a model TOT that is 0.3
+   to 0.5 ns long. No row judges the TOT, and the walk correction is judged on the model's
+   own TOT.
+
 Preamplifier fit too slow
    The first preamplifier fit integrated the clipped equations with solve_ivp at every
    step of the optimiser and took 270 s at tt. The four linear parameters are now fitted
