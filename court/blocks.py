@@ -288,16 +288,8 @@ def delay_edges(rise_trip, fall_trip, overdrives=OVERDRIVES, holds=DELAY_HOLDS, 
     edges = []
     time = 2e-9
     level = fall_trip - 10e-3
-    for overdrive in overdrives:
-        hold = holds[overdrive]
-        upper = rise_trip + overdrive
-        edges.append(Edge(time, level, upper, ramp, rise_trip, overdrive, True))
-        time += hold
-        lower = fall_trip - overdrive
-        edges.append(Edge(time, upper, lower, ramp, fall_trip, overdrive, False))
-        time += hold
-        level = lower
-    for (rise_over, rise_time, rise_hold), (fall_under, fall_time, fall_hold) in slopes:
+    steps = [((overdrive, ramp, holds[overdrive]),) * 2 for overdrive in overdrives]
+    for (rise_over, rise_time, rise_hold), (fall_under, fall_time, fall_hold) in steps + list(slopes):
         upper = rise_trip + rise_over
         edges.append(Edge(time, level, upper, rise_time, rise_trip, rise_over, True))
         time += rise_hold
