@@ -10,8 +10,8 @@ Design and operation
 --------------------
 
 The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier with 20 kOhm
-and 27 fF in feedback turns the charge into a positive pulse, about 48 mV at 10 fC on a 3 pF
-sensor, peaking 2 ns after the hit starts. A 3 pF capacitor couples the pulse to ``sig``,
+and 27 fF in feedback turns the charge into a positive pulse, which reaches 43 mV at ``sig``
+for 10 fC on a 3 pF sensor about 2 ns after the hit starts (tt, model bench). A 3 pF capacitor couples the pulse to ``sig``,
 which rests on the DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the
 output of an 8-bit resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the
 same 4.8 MOhm and 3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The
@@ -99,4 +99,232 @@ Operating conditions
      - 6 to 100 fC
      - 6 fC fires at the operating threshold at every corner
 
-RESULTS_AND_PROCEDURE
+Setting the threshold
+---------------------
+
+The threshold is set per channel after power-up. The DAC code is the trim: the discriminator's offset is not corrected in any
+other way. The procedure has four steps.
+
+1. With hysteresis code 0 and no hits, step the DAC code upward from well below the baseline.
+   The first code at which ``out`` goes low is the offset code, where ``thr`` has just passed
+   ``sig`` plus the discriminator's offset.
+2. Measure the input noise sigma. In simulation it is the total .noise at the gain-stage
+   output from 1 kHz to 10 GHz over the stage's gain. On the chip the same sigma can be read
+   from the width of the occupancy curve of step 1.
+3. Take the largest hysteresis code whose hysteresis is at most three sigmas. A wider code
+   could keep ``out`` high on noise once the channel has fired.
+4. At that hysteresis code, step the DAC code downward from well above the baseline and note
+   the last code at which ``out`` is still low. The threshold code is that code plus five
+   sigmas, rounded up to whole steps.
+
+The simulated procedure is ``court/procedure.py``. It sweeps a current into ``sig`` to find
+each trip finely and then walks the codes over a dozen steps on either side, in one ngspice
+session per step on the same netlist and mismatch draw.
+
+Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 4c8d461 (extracted discriminator):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - step
+     - result
+   * - DAC step
+     - 1.000 mV
+   * - 1: offset code
+     - 129 (offset +1.0 mV)
+   * - 2: input noise sigma
+     - 0.532 mV (2.81 mV at the gain-stage output, gain 5.29)
+   * - 3: hysteresis of codes 0 to 3
+     - 0, 0.30, 0.70 and 6.70 mV; three sigmas are 1.60 mV, so code 2
+   * - 4: last low code at hysteresis code 2
+     - 128
+   * - threshold code
+     - 128 + ceil(5 x 0.532 / 1.000) = 131
+
+The resting ``sig - thr`` then sits 3.38 mV below the rising trip, 6.22 sigmas measured again
+by the threshold_five_sigma row. Over the five corners the procedure gave hysteresis code 2 and
+threshold code 131 every time, with sigma between 0.48 and 0.55 mV.
+
+The offset before trim is the centre of the two trips at hysteresis code 0. Over the 30 mismatch samples of the hyst bench in the CI run of commit 4c8d461 it was -0.81 mV on average with a sigma of 1.64 mV, from -3.83 to 2.39 mV (extracted discriminator).
+The DAC spans about 128 mV either side of the baseline, so the trim never runs out.
+
+Results at every corner
+-----------------------
+
+The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit 4c8d461 (2026-12-20, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
+
+.. include:: results.rst
+
+The limits are those of the specification. The rows from bias_live_current on, with
+edges_operating and threshold_five_sigma, are the project's own checks of supply steps, hit
+trains, mismatch and the operating threshold. jitter_6fc and jitter_10fc_6pf are stretch rows
+and gate nothing. Every jitter figure is an estimate: the total .noise at the gain-stage output
+over the slew there at the threshold, because ngspice's devices are silent in a transient.
+
+Channel model
+-------------
+
+model/court_channel.va holds the model in five modules, compiled by OpenVAF into
+build/model/court_channel.osdi (``make model``) and loaded by ``[spice] osdi`` in
+signoff/court.toml. Every module is continuous in time, without events or delays, so it runs
+in any ngspice analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - module
+     - equations
+   * - court_preamp_model
+     - inverting amplifier ``tau d(amp)/dt + amp = -a0 (v(in) - vrest)`` with Rf and Cf from
+       ``out`` to ``in``, input capacitance cin, and ``out = vrest + vclip tanh(amp / vclip)``.
+       Input noise ``en`` and the thermal noise of Rf.
+   * - court_coupling_model
+     - Cc from the preamplifier to ``sig`` and Rb from ``sig`` to ``vmid``, with Rb's noise
+   * - court_threshold_model
+     - the DAC level behind its 4.8 MOhm and 3 pF filter
+   * - court_gain_model
+     - ``d(g)/dt = 2 pi fgain (vlimit tanh(again (sig - thr) / vlimit) - g)``, input noise ``en``
+   * - court_comparator_model
+     - ``tau d(c)/dt = tanh(kc g + beta c) - c``, with beta just above 1 for the hysteresis and
+       one tau for each direction, then a buffer of one time constant for each edge and
+       ``out = vdd/2 (1 + tanh(20 b))``
+
+The ``model`` bench fits the model at every corner from block runs on transistors, with the
+discriminator extracted. It finds the operating threshold and hysteresis code with the same
+procedure as above, then runs:
+
+- the preamplifier with its bias, the injector and the discriminator as load, for 6, 10, 20 and
+  100 fC on 3 pF and 10 fC on 6 pF. The linear parameters are fitted to the 6 to 20 fC pulses
+  at ``sig``, the clip to the 100 fC pulse;
+- the discriminator alone: its trips at the operating hysteresis code, the gain stage's
+  transfer over +-150 mV, its .ac response and .noise, and its delay to both edges of ``out``
+  for steps of 2, 5 and 20 mV of overdrive and for the recorded 6, 10 and 20 fC pulses replayed
+  at the operating threshold. The gain and pole come from the .ac run, the limit from the
+  transfer, and beta, the two comparator time constants and the two buffer time constants from
+  the delays, with the rising edges weighing fully and the falling ones at 0.3. kc follows from
+  beta and the measured hysteresis;
+- the preamplifier's input noise is set so that the model's total noise at the gain stage
+  equals the transistors'.
+
+The model then runs one 10 fC hit, which is compared with one transistor channel transient at
+the same corner, threshold code and hysteresis code (model_agreement), and the walk correction
+is judged on it (walk_residual). The fitted parameters and the comparison, from the same CI run, generated into doc/model_table.rst by ``make tables``:
+
+.. include:: model_table.rst
+
+The model's TOA at 10 fC differs from the transistor channel's by 6.3 to 13.7 ps over the
+corners. Its TOT differs by 199 to 459 ps (model minus transistors). Both fits weigh the
+rising edge over the tail: the preamplifier's first 3 ns count four times, and the falling
+delays of the discriminator count 0.3 times. The TOA is the timing figure, and the TOT only needs
+to rise with charge for the walk correction.
+
+Walk correction
+---------------
+
+court/walk.py fits the TOA against the TOT of a calibration record with a cubic least-squares
+polynomial and subtracts it from new hits. It refuses a record with fewer than five points, TOT
+that does not rise with charge, values that are not finite and repeated charges, and it refuses
+a hit whose TOT lies outside the calibrated range rather than extrapolate.
+
+In the model bench the correction is calibrated on 6, 8, ... 20 fC and judged on 24 other
+charges between 6 and 20 fC drawn with seed 8101. The walk over that range is 397 to 575 ps and
+the residual after correction is 0.03 to 0.23 ps rms over the corners, against 10 ps
+allowed. The model carries no noise in a transient, so this residual is the error of the
+correction itself, and the jitter adds to it in quadrature on the chip.
+
+Long record and cross-checks
+----------------------------
+
+``make sweep`` fits the model at tt as the model bench does and then records it from 1 to 100
+fC on 3 and 6 pF (build/sweep/model_record.csv). It also runs the walk correction on the
+transistor channel, calibrated on 6, 8, ... 20 fC and judged on six of the drawn charges, and
+it injects 10 fC through ``court_inj`` against a 10 fC sensor hit. The figures below are from
+``make sweep`` at tt_1v20_27c on commit 4c8d461 (2026-12-20), generated into doc/sweep_table.rst by ``make tables``:
+
+.. include:: sweep_table.rst
+
+In that record the model fires from 1.58 fC up (1.41 fC does not reach the threshold). Its TOA
+falls from 1.86 ns at 6.3 fC to 1.34 ns at 20 fC and 1.03 ns at 100 fC, and its TOT rises from
+9.2 to 10.6 and 11.9 ns. Between 25 and 100 fC the TOT grows by only 1 ns while the TOA moves
+by 0.25 ns, so one cubic cannot follow the walk over the whole range: a fifth-order fit over
+1.58 to 100 fC leaves 30 ps rms and over 6 to 100 fC 3.6 ps rms, against 0.1 ps over 6 to 20
+fC. A channel that must be corrected above 20 fC should use a calibration table by TOT range
+rather than one polynomial.
+
+On the transistor channel the same cubic, calibrated on transistor hits, leaves 0.68 ps rms on
+six fresh charges, for a walk of 494 ps over them, so the residual on transistors stands beside
+the model's 0.1 ps.
+
+Injected and sensor charge differ in shape. At 10 fC the injected hit fires 34 ps later and
+its TOT is 157 ps longer than the sensor hit's, with TOA taken from the ``inj`` edge and from
+the start of the sensor current. Through a correction calibrated on sensor hits, the injected
+hit lands 99 ps late. A correction calibrated by injection therefore carries an offset of about
+0.1 ns for sensor hits at 10 fC, which a pixel-level time offset calibration has to remove.
+
+The jitter against charge in the record combines the transistors' .noise total at the
+gain-stage output (2.81 mV on 3 pF and 3.02 mV on 6 pF) with the model's slew at its
+balance. At 10 fC it gives 24 ps on 3 pF and 36 ps on 6 pF, next to 21.7 and 32.3 ps from the
+timing bench on transistors. The model's TOA was compared with the transistors on the 3 pF sensor. On 6 pF its TOA at 10
+fC is 1.94 ns against 1.93 ns in the timing bench at tt, but no row checks the 6 pF curves.
+
+Plots
+-----
+
+The figures are drawn by ``make plots`` (court/plots.py) from the CI run of commit 4c8d461 and the sweep of commit 4c8d461; each names its
+source in a footnote.
+
+.. figure:: plots/preamp_pulse.png
+
+   Preamplifier pulse at ``sig`` for 6, 10 and 20 fC on 3 pF at every corner
+
+.. figure:: plots/toa_tot_charge.png
+
+   TOA and TOT against charge, model at tt with transistor points
+
+.. figure:: plots/jitter_charge.png
+
+   Jitter estimate against charge on 3 and 6 pF
+
+.. figure:: plots/walk_residual.png
+
+   Residual walk after the TOT correction
+
+.. figure:: plots/dac_transfer_dnl.png
+
+   DAC transfer and DNL over 30 mismatch samples at tt
+
+.. figure:: plots/hyst_codes.png
+
+   Hysteresis at the discriminator input for each code and corner
+
+.. figure:: plots/supply_transfer.png
+
+   Transfer from vdd to ``sig - thr``
+
+.. figure:: court_disc_layout.png
+
+   Discriminator layout, 50.1 x 49.2 um
+
+What was not run or not met
+---------------------------
+
+- The model's TOT differs from the circuit's by 199 to 459 ps at 10 fC. No row judges it,
+  and the walk correction only needs a TOT that rises with charge.
+- The model is fitted once per locked corner. It has not been fitted at the crossed corners or
+  under mismatch, and it adds no noise in a transient.
+- The long record (``make sweep``) and the walk cross-check on transistors ran at tt only.
+  Their jitter figures combine the transistors' .noise totals with the model's slews, so they
+  are estimates twice over.
+- Injection was simulated at ``vinj`` = 0.2 V (10 fC) only.
+- Hysteresis codes 1 and 2 give 0.3 to 0.9 mV at the input, less than the 1 and 2 mV that the
+  plan aimed at. No row judges them, and the procedure uses code 2 at every corner.
+- The discriminator's delay at 20 mV of overdrive is 1.04 to 1.67 ns to the rising edge of
+  ``out`` and 1.32 to 2.18 ns to the falling edge over the corners, above the plan's figure, so
+  the TOA of a 10 fC hit comes 1.34 to 1.90 ns after the hit starts. The TDC sees a
+  constant offset and the walk correction removes the rest.
+- signoff labels every figure of signoff/court.toml "schematic", although each run simulated
+  the extracted discriminator. This stands in signoff/pending as a tool row, and
+  court/results.py reads each run's netlist from its cells.spice instead.
+- CI on a clean clone of commit 4c8d461 took 65 minutes on 8 cores, against an aim of 30: 60 minutes in signoff/court.toml (41 for the specification rows, 19 for the two planted faults, which rerun the start-up and model benches at every corner) and 3 in signoff/court_disc.toml. For the last 35 minutes of it, a ``make sweep`` ran beside it at the lowest priority. The channel, timing, model and operating benches each repeat the threshold procedure, which the runs do not share.

@@ -376,6 +376,14 @@ Sign-off run past 30 minutes
    (``operating``), which runs the procedure and one 6 fC hit, so the mismatch samples no
    longer repeat the 6 pF hit and the baseline transients.
 
+   The channel model then added its own bench and a planted fault on it, ten runs of 8 to
+   12 minutes that each repeat the threshold procedure. The CI run of commit 4c8d461 took 65
+   minutes: 41 for the specification rows of signoff/court.toml, 19 for its two planted faults,
+   which run after the rows, and 3 for signoff/court_disc.toml. A ``make sweep`` ran beside its
+   last 35 minutes at the lowest priority, so the figure is somewhat high, but the aim of 30
+   minutes is not met. The runs do not share the threshold procedure, and the fault reruns the
+   whole model bench at every corner; no further cut has been made.
+
 Channel model
 -------------
 

@@ -65,7 +65,7 @@ Severity B blocks a binding row, M degrades margin.
      - At ss, 1.14 V, -30 C the PMOS load has little linear swing above the rest level.
      - M
      - Load budgeted for 20 fC plus leakage; the model carries the clip level.
-     - channel: 20 fC hit at every corner. Met in the block run: 118 mV of saturation margin on the load at the 20 fC peak with 5 uA of leakage at ss, -30 C. Model clip level not built yet.
+     - channel: 20 fC hit at every corner. Met in the block run: 118 mV of saturation margin on the load at the 20 fC peak with 5 uA of leakage at ss, -30 C. The model's clip level is fitted on a 100 fC pulse at every corner (fit_vclip_mv in the model bench, 368 to 509 mV in the CI run of commit 4c8d461).
    * - R9
      - At ss, 1.14 V, +50 C a short comparator pair's tail is left in triode.
      - M
@@ -87,12 +87,12 @@ Severity B blocks a binding row, M degrades margin.
        of ps.
      - B
      - The model bench measures the discriminator delay at 2, 5 and 20 mV overdrive.
-     - model_agreement. Not built yet (pending).
+     - model_agreement. Met: the model bench measures the delays at 2, 5 and 20 mV and on replayed 6, 10 and 20 fC pulses, and the model's TOA at 10 fC is within 6.3 to 13.7 ps of the transistor channel at every corner (CI run of commit 4c8d461).
    * - R13
      - Mismatch samples at every corner through the whole switch tree cost hours.
      - M
      - Mismatch at tt only, one .dc sweep per sample, start-up on the bias block alone.
-     - CI prints the minutes of each sign-off run. The whole CI took 47 minutes on 8 cores (42 for signoff/court.toml), above the 30 minute aim, because the five timing mismatch samples ran after every other run; a DAC mismatch sample takes 20 to 50 s.
+     - CI prints the minutes of each sign-off run. The CI run of commit 4c8d461 took 65 minutes on 8 cores (60 for signoff/court.toml, of which 19 for the planted faults), above the 30 minute aim; see the design notes. A DAC mismatch sample takes 20 to 50 s.
 
 Second review
 -------------

@@ -44,14 +44,16 @@ the comparator's flips do not disturb the bias of the next hit.
 ## Results
 
 The table below is from the whole `signoff run signoff/court.toml` of a CI run (`.ci/run` on a
-clean clone of commit 39bda83, 2026-12-20), made from that run's folder by `python3 -m
+clean clone of commit 4c8d461, 2026-12-20), made from that run's folder by `python3 -m
 court.results build/signoff/court signoff/court.toml ROWS`. The netlist column names what each
 row simulated, read from the run's own cells.spice files: the discriminator from its extracted
 layout (capacitance only) wherever a bench uses it, and the other four blocks as schematics.
-The jitter figures are estimates: the total .noise at the gain-stage output divided by the slew
-there at the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the
-disc_gain_span row runs at 1.14 V and -30 C at every process corner. The model rows have no
-bench yet and stand in signoff/pending.
+The last two rows come from the channel model, fitted at each corner to block runs with the
+extracted discriminator and compared there with one transistor channel transient. The jitter
+figures are estimates: the total .noise at the gain-stage output divided by the slew there at
+the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the disc_gain_span
+row runs at 1.14 V and -30 C at every process corner. In that run signoff/court.toml ended
+**SIGNOFF PASS** after 60 minutes, and signoff/court_disc.toml ended **SIGNOFF PASS** after 3. The whole CI took 65 minutes on 8 cores, over the 30 minute aim (see doc/design_notes.rst).
 
 | row | unit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +66,7 @@ bench yet and stand in signoff/pending.
 | threshold_five_sigma | sigma | extracted court_disc | 6.22 | 6.33 | 5.89 | 6.78 | 6.13 |
 | jitter_6fc | ps | extracted court_disc | 28.4 | 30.6 | 31.9 | 23.5 | 25.2 |
 | jitter_10fc_6pf | ps | extracted court_disc | 32.3 | 35.3 | 37.1 | 26.9 | 28.9 |
-| hyst_low | mV | extracted court_disc | 0.0708 | 0.089 | 0.0808 | 0.0677 | 0.0643 |
+| hyst_low | mV | extracted court_disc | 0.0707 | 0.089 | 0.0809 | 0.0676 | 0.0642 |
 | hyst_high | mV | extracted court_disc | 6.91 | 5.21 | 7.52 | 5.48 | 7.52 |
 | disc_gain_span | ratio | extracted court_disc | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
 | dac_dnl | LSB | schematic | 0.014 to 0.0245 (30 samples) |  |  |  |  |
@@ -79,16 +81,16 @@ bench yet and stand in signoff/pending.
 | baseline_after_large | ps | extracted court_disc | 3.03 | 2.52 | 2.59 | 3.59 | 5.02 |
 | baseline_train | ps | extracted court_disc | 3.21 | 2.55 | 3.8 | 1.92 | 2.53 |
 | hyst_low_mismatch | mV | extracted court_disc | 0.0693 to 0.0741 (30 samples) |  |  |  |  |
-| hyst_high_mismatch | mV | extracted court_disc | 4.92 to 9.68 (30 samples) |  |  |  |  |
+| hyst_high_mismatch | mV | extracted court_disc | 4.92 to 9.65 (30 samples) |  |  |  |  |
 | offset_in_trim | mV | extracted court_disc | 0.076 to 3.83 (30 samples) |  |  |  |  |
 | fires_6fc_mismatch | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
 | threshold_in_dac | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
-| walk_residual | | | not run | not run | not run | not run | not run |
-| model_agreement | | | not run | not run | not run | not run | not run |
+| walk_residual | ps rms | model, fitted to runs on extracted court_disc | 0.0956 | 0.233 | 0.0776 | 0.186 | 0.0305 |
+| model_agreement | ps | model, fitted to runs on extracted court_disc | 9.53 | 11.7 | 6.34 | 8.63 | 13.7 |
 
-The limits are those of the specification (signoff/court.limits.toml). The rows after
-bias_live_current, together with edges_operating and threshold_five_sigma, are the project's
-own: the supply and baseline cases of the review of the changes (doc/design_review.rst), and the
+The limits are those of the specification (signoff/court.limits.toml). The rows from
+bias_live_current to threshold_in_dac, together with edges_operating and threshold_five_sigma,
+are the project's own: the supply and baseline cases of the review of the changes (doc/design_review.rst), and the
 discriminator and the operating threshold under mismatch. At the operating threshold the timing
 bench found an input noise sigma of 0.48 to 0.55 mV over the corners, hysteresis code 2 (0.3 to
 0.9 mV at the input) and threshold code 131 at every corner.
@@ -100,8 +102,14 @@ In the same run, a 2 mV supply step with a 1 ns edge moved sig minus thr by at m
 The offset before trim, the centre of the discriminator's two trips at hysteresis code 0, was
 -0.54 mV without mismatch and -0.81 mV mean with a sigma of 1.64 mV over the 30 mismatch samples
 of the hyst bench (-3.83 to +2.39 mV, extracted discriminator, same run). The DAC code is its
-trim: in the five timing samples the offset code moved by up to two steps and the threshold code
-landed between 129 and 133.
+trim: in the five samples of the operating bench the offset code moved by up to two steps and the
+threshold code landed between 129 and 133.
+
+The channel model (model/court_channel.va) agreed with the transistor channel's TOA at 10 fC
+within 6.3 to 13.7 ps over the corners, and its TOT was 0.20 to 0.46 ns longer. On the model,
+the TOT walk correction of court/walk.py leaves 0.03 to 0.23 ps rms over 6 to 20 fC. The
+datasheet (doc/datasheet.rst) gives the model's fitted parameters, the long record of
+`make sweep` and the cross-checks on transistors.
 
 ## Blocks and files
 
