@@ -11,7 +11,8 @@ Design and operation
 
 The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier with 20 kOhm
 and 27 fF in feedback turns the charge into a positive pulse, which reaches 43 mV at ``sig``
-for 10 fC on a 3 pF sensor about 2 ns after the hit starts (tt, model bench). A 3 pF capacitor couples the pulse to ``sig``,
+for 10 fC on a 3 pF sensor about 2 ns after the hit starts (tt, transistor preamplifier run of the model bench in the CI run
+of commit 4c8d461, extracted discriminator as load). A 3 pF capacitor couples the pulse to ``sig``,
 which rests on the DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the
 output of an 8-bit resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the
 same 4.8 MOhm and 3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The
@@ -94,7 +95,8 @@ Operating conditions
      - 6 pF is characterised as a stretch case
    * - supply current
      - 1.07 mA (1.28 mW at 1.2 V)
-     - tt, idle, from a transient
+     - tt, idle, from a transient of the channel bench in the CI run of commit 4c8d461
+       (extracted discriminator)
    * - charge range
      - 6 to 100 fC
      - 6 fC fires at the operating threshold at every corner

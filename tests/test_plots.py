@@ -14,7 +14,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "plots"
 # log figures
 
 def test_hysteresis_from_a_log():
-    assert read_hysteresis(CASES / "hyst_run.log") == pytest.approx([0.0706, 0.61, 0.9, 6.87])
+    assert read_hysteresis(CASES / "hyst_run.txt") == pytest.approx([0.0706, 0.61, 0.9, 6.87])
 
 
 def test_figure_inside_a_longer_line():
@@ -23,7 +23,7 @@ def test_figure_inside_a_longer_line():
 
 
 def test_supply_transfer_from_a_log():
-    frequency, gain = read_supply(CASES / "channel_command.log")
+    frequency, gain = read_supply(CASES / "channel_command.txt")
     assert frequency.tolist() == [1e6, 10e6, 100e6]
     assert gain.tolist() == [-42.1, -25.0, -7.5]
 

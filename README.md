@@ -105,8 +105,8 @@ of the hyst bench (-3.83 to +2.39 mV, extracted discriminator, same run). The DA
 trim: in the five samples of the operating bench the offset code moved by up to two steps and the
 threshold code landed between 129 and 133.
 
-The channel model (model/court_channel.va) agreed with the transistor channel's TOA at 10 fC
-within 6.3 to 13.7 ps over the corners, and its TOT was 0.20 to 0.46 ns longer. On the model,
+In the same run, the channel model (model/court_channel.va) agreed with the transistor channel's
+TOA at 10 fC (extracted discriminator) within 6.3 to 13.7 ps over the corners, and its TOT was 0.20 to 0.46 ns longer. On the model,
 the TOT walk correction of court/walk.py leaves 0.03 to 0.23 ps rms over 6 to 20 fC. The
 datasheet (doc/datasheet.rst) gives the model's fitted parameters, the long record of
 `make sweep` and the cross-checks on transistors.
