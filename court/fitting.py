@@ -62,16 +62,6 @@ class Preamp:
     tau: float
     vclip: float
 
-    def names(self):
-        return ("rf", "cf", "cin", "a0", "tau", "vclip")
-
-    def vector(self):
-        return np.log([getattr(self, name) for name in self.names()])
-
-    @classmethod
-    def from_vector(cls, vector):
-        return cls(*np.exp(vector))
-
 
 PREAMP_START = Preamp(rf=20e3, cf=27e-15, cin=0.3e-12, a0=100, tau=1e-9, vclip=0.5)
 
