@@ -8,7 +8,9 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: sim test pytest layout layout-png model signoff crossed sweep plots tables clean
 
-sim:
+# Every configuration extracts court_disc from its GDS and court.toml loads the channel
+# model, so each target that simulates builds both first.
+sim: layout model
 	signoff sim signoff/court.toml channel --corner $(CORNER)
 
 pytest:
@@ -29,7 +31,7 @@ build/model/court_channel.osdi: model/court_channel.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-signoff: model
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=$$?; \
@@ -39,21 +41,21 @@ signoff: model
 
 test: pytest layout model signoff
 
-# Crossed corners, outside sign-off. The channel runs go first because they are
+# Crossed corners, outside sign-off. The hits and channel runs go first because they are
 # the longest.
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_bcs_1v14_m30c ss_1v14_m30c ff_bcs_1v14_50c ff_wcs_1v14_50c ss_bcs_1v26_50c ff_wcs_1v26_m30c
-CROSSED_BENCHES := startup preamp_loop hyst disc_gain dac dac_noise channel
+CROSSED_BENCHES := startup preamp_loop hyst disc_gain dac dac_noise channel hits
 CROSSED_JOBS ?= 4
 CROSSED_DIR := build/crossed
 
-crossed:
+crossed: layout model
 	rm -rf $(CROSSED_DIR)
 	mkdir -p $(CROSSED_DIR)
 	{ echo "date $$(date -u +%Y-%m-%d)"; \
 	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
 	} > $(CROSSED_DIR)/run.txt
-	for bench in channel $(filter-out channel,$(CROSSED_BENCHES)); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	for bench in hits channel $(filter-out hits channel,$(CROSSED_BENCHES)); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
 	  xargs -P $(CROSSED_JOBS) -L 1 sh -c 'start=$$(date +%s); \
 	    signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $(CROSSED_DIR)/$$0/$$1 \
 	      > $(CROSSED_DIR)/$$0.$$1.log 2>&1; echo $$? > $(CROSSED_DIR)/$$0.$$1.rc; \
@@ -95,8 +97,8 @@ RESULT_ROWS := edges_typical edges_corners edges_operating power jitter_10fc fir
 MODEL_FIGURES := threshold_code hyst_code threshold_above_rest_mv disc_hysteresis_mv fit_rf_kohm fit_cf_ff \
   fit_cin_pf fit_a0 fit_tau_ns fit_vclip_mv fit_preamp_rms_pct fit_gain fit_gain_pole_mhz fit_gain_limit_mv \
   fit_gain_en_nv fit_preamp_en_nv fit_beta fit_kc_per_v fit_tauc_rise_ps fit_tauc_fall_ps fit_trise_ps \
-  fit_tfall_ps fit_delay_rms_ps toa_10fc_channel_ns model_toa_10fc_ns toa_error_ps tot_10fc_channel_ns \
-  model_tot_10fc_ns tot_error_ps model_toa_6fc_ns model_toa_20fc_ns model_tot_6fc_ns model_tot_20fc_ns \
+  fit_tfall_ps fit_delay_rms_ps toa_10fc_channel_ns model_toa_10fc_ns toa_error_ps \
+  model_tot_10fc_ns model_toa_6fc_ns model_toa_20fc_ns model_tot_6fc_ns model_tot_20fc_ns \
   walk_span_ps walk_residual_ps
 SWEEP_FIGURES := model_lowest_firing_fc noise_3pf_mv noise_6pf_mv model_walk_residual_ps \
   transistor_walk_residual_ps transistor_walk_span_ps sensor_toa_10fc_ns injection_toa_ns \

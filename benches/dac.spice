@@ -3,22 +3,25 @@
 vsupply vdd 0 {vdd}
 xbias pb nb ncas vdd 0 court_bias
 
-* code bits, Gray order, three sweep points a code
-* One bit changes from one code to the next, and it moves in thirds of the
-* supply, so no inverter in the DAC jumps rail to rail within one Newton solve.
-* With whole steps the mismatch models sent most points into gmin stepping,
-* about ten times slower. Below 0 C the bits step whole all the same, because
-* at a third of the supply both switches of that level are deep in
-* subthreshold and the tree nodes nearly float, which stalls the sweep.
+* code bits, Gray order, two sweep points a code
+* Above 0 C the changing bit stops at two thirds of its swing on the way, where
+* the inverter of that bit has already switched. Whole steps sent some mismatch
+* samples into gmin stepping. Below 0 C the bits step whole and each code is
+* solved twice, because at a third of the supply both switches of that level
+* are deep in subthreshold and the tree nodes nearly float, which stalls the
+* sweep. The slope of ease at each sweep point leads the bit to its next value
+* and saves Newton about one iteration a point.
+.func gray(index, weight) = abs(floor(index/weight) - 3*floor(index/(2*weight)) + 2*floor(index/(4*weight)))
+.func ease(part) = 4/3*part + 4/3*part*part - 8/3*part*part*part
 vstep step 0 0
-bbit0 bit0 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/1)-2*floor((floor((v(step)+0.5)/3))/2)-(floor((floor((v(step)+0.5)/3))/2)-2*floor((floor((v(step)+0.5)/3))/4))) + (abs(floor((floor((v(step)+0.5)/3)+1)/1)-2*floor((floor((v(step)+0.5)/3)+1)/2)-(floor((floor((v(step)+0.5)/3)+1)/2)-2*floor((floor((v(step)+0.5)/3)+1)/4))) - abs(floor((floor((v(step)+0.5)/3))/1)-2*floor((floor((v(step)+0.5)/3))/2)-(floor((floor((v(step)+0.5)/3))/2)-2*floor((floor((v(step)+0.5)/3))/4)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit1 bit1 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/2)-2*floor((floor((v(step)+0.5)/3))/4)-(floor((floor((v(step)+0.5)/3))/4)-2*floor((floor((v(step)+0.5)/3))/8))) + (abs(floor((floor((v(step)+0.5)/3)+1)/2)-2*floor((floor((v(step)+0.5)/3)+1)/4)-(floor((floor((v(step)+0.5)/3)+1)/4)-2*floor((floor((v(step)+0.5)/3)+1)/8))) - abs(floor((floor((v(step)+0.5)/3))/2)-2*floor((floor((v(step)+0.5)/3))/4)-(floor((floor((v(step)+0.5)/3))/4)-2*floor((floor((v(step)+0.5)/3))/8)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit2 bit2 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/4)-2*floor((floor((v(step)+0.5)/3))/8)-(floor((floor((v(step)+0.5)/3))/8)-2*floor((floor((v(step)+0.5)/3))/16))) + (abs(floor((floor((v(step)+0.5)/3)+1)/4)-2*floor((floor((v(step)+0.5)/3)+1)/8)-(floor((floor((v(step)+0.5)/3)+1)/8)-2*floor((floor((v(step)+0.5)/3)+1)/16))) - abs(floor((floor((v(step)+0.5)/3))/4)-2*floor((floor((v(step)+0.5)/3))/8)-(floor((floor((v(step)+0.5)/3))/8)-2*floor((floor((v(step)+0.5)/3))/16)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit3 bit3 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/8)-2*floor((floor((v(step)+0.5)/3))/16)-(floor((floor((v(step)+0.5)/3))/16)-2*floor((floor((v(step)+0.5)/3))/32))) + (abs(floor((floor((v(step)+0.5)/3)+1)/8)-2*floor((floor((v(step)+0.5)/3)+1)/16)-(floor((floor((v(step)+0.5)/3)+1)/16)-2*floor((floor((v(step)+0.5)/3)+1)/32))) - abs(floor((floor((v(step)+0.5)/3))/8)-2*floor((floor((v(step)+0.5)/3))/16)-(floor((floor((v(step)+0.5)/3))/16)-2*floor((floor((v(step)+0.5)/3))/32)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit4 bit4 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/16)-2*floor((floor((v(step)+0.5)/3))/32)-(floor((floor((v(step)+0.5)/3))/32)-2*floor((floor((v(step)+0.5)/3))/64))) + (abs(floor((floor((v(step)+0.5)/3)+1)/16)-2*floor((floor((v(step)+0.5)/3)+1)/32)-(floor((floor((v(step)+0.5)/3)+1)/32)-2*floor((floor((v(step)+0.5)/3)+1)/64))) - abs(floor((floor((v(step)+0.5)/3))/16)-2*floor((floor((v(step)+0.5)/3))/32)-(floor((floor((v(step)+0.5)/3))/32)-2*floor((floor((v(step)+0.5)/3))/64)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit5 bit5 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/32)-2*floor((floor((v(step)+0.5)/3))/64)-(floor((floor((v(step)+0.5)/3))/64)-2*floor((floor((v(step)+0.5)/3))/128))) + (abs(floor((floor((v(step)+0.5)/3)+1)/32)-2*floor((floor((v(step)+0.5)/3)+1)/64)-(floor((floor((v(step)+0.5)/3)+1)/64)-2*floor((floor((v(step)+0.5)/3)+1)/128))) - abs(floor((floor((v(step)+0.5)/3))/32)-2*floor((floor((v(step)+0.5)/3))/64)-(floor((floor((v(step)+0.5)/3))/64)-2*floor((floor((v(step)+0.5)/3))/128)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit6 bit6 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/64)-2*floor((floor((v(step)+0.5)/3))/128)-(floor((floor((v(step)+0.5)/3))/128)-2*floor((floor((v(step)+0.5)/3))/256))) + (abs(floor((floor((v(step)+0.5)/3)+1)/64)-2*floor((floor((v(step)+0.5)/3)+1)/128)-(floor((floor((v(step)+0.5)/3)+1)/128)-2*floor((floor((v(step)+0.5)/3)+1)/256))) - abs(floor((floor((v(step)+0.5)/3))/64)-2*floor((floor((v(step)+0.5)/3))/128)-(floor((floor((v(step)+0.5)/3))/128)-2*floor((floor((v(step)+0.5)/3))/256)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
-bbit7 bit7 0 v = {vdd} * (abs(floor((floor((v(step)+0.5)/3))/128)-2*floor((floor((v(step)+0.5)/3))/256)-(floor((floor((v(step)+0.5)/3))/256)-2*floor((floor((v(step)+0.5)/3))/512))) + (abs(floor((floor((v(step)+0.5)/3)+1)/128)-2*floor((floor((v(step)+0.5)/3)+1)/256)-(floor((floor((v(step)+0.5)/3)+1)/256)-2*floor((floor((v(step)+0.5)/3)+1)/512))) - abs(floor((floor((v(step)+0.5)/3))/128)-2*floor((floor((v(step)+0.5)/3))/256)-(floor((floor((v(step)+0.5)/3))/256)-2*floor((floor((v(step)+0.5)/3))/512)))) * (v(step)/3-floor((v(step)+0.5)/3))*(temper > 0))
+bbit0 bit0 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 1) + (gray(floor((v(step)+0.5)/2)+1, 1) - gray(floor((v(step)+0.5)/2), 1)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit1 bit1 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 2) + (gray(floor((v(step)+0.5)/2)+1, 2) - gray(floor((v(step)+0.5)/2), 2)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit2 bit2 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 4) + (gray(floor((v(step)+0.5)/2)+1, 4) - gray(floor((v(step)+0.5)/2), 4)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit3 bit3 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 8) + (gray(floor((v(step)+0.5)/2)+1, 8) - gray(floor((v(step)+0.5)/2), 8)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit4 bit4 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 16) + (gray(floor((v(step)+0.5)/2)+1, 16) - gray(floor((v(step)+0.5)/2), 16)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit5 bit5 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 32) + (gray(floor((v(step)+0.5)/2)+1, 32) - gray(floor((v(step)+0.5)/2), 32)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit6 bit6 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 64) + (gray(floor((v(step)+0.5)/2)+1, 64) - gray(floor((v(step)+0.5)/2), 64)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
+bbit7 bit7 0 v = {vdd} * (gray(floor((v(step)+0.5)/2), 128) + (gray(floor((v(step)+0.5)/2)+1, 128) - gray(floor((v(step)+0.5)/2), 128)) * ease(v(step)/2-floor((v(step)+0.5)/2)) * (temper > 0))
 rbit0 bit0 d0 1k
 rbit1 bit1 d1 1k
 rbit2 bit2 d2 1k
@@ -28,7 +31,7 @@ rbit5 bit5 d5 1k
 rbit6 bit6 d6 1k
 rbit7 bit7 d7 1k
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd 0 court_dac
+xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid vdd 0 court_dac
 
 * discriminator input gate on thr
 xinput 0 thr 0 0 sg13_lv_nmos w=2.6u l=0.5u
@@ -41,14 +44,17 @@ xcc sig 0 cap_cmim w=45u l=45u
 set num_threads=1
 save v(thr) v(vmid)
 
-* Tighter than the run's reltol, which allows 80 uV at 0.8 V, near a tenth of a step.
-option reltol=1e-5
-dc vstep 0 765 1
+* At reltol 1e-5 a level can stop up to 8 uV short of its solution, near a
+* hundredth of a step, and which levels do depends on the sweep path. At 1e-6
+* the paths tried agree within 1.5 uV. KLU is left out: in some mismatch
+* samples it fell into gmin stepping and then left many levels up to 70 uV off.
+option reltol=1e-6
+dc vstep 0 510 1
 
 let points = length(v(thr))
 let bad = 0
-if points <> 766
-  echo "error: the sweep returned $&points points, not 766"
+if points <> 511
+  echo "error: the sweep returned $&points points, not 511"
   let bad = 1
 end
 
@@ -69,8 +75,8 @@ if bad = 0
       let code = code + weight * abs(low - high)
       let weight = 2 * weight
     end
-    let level[code] = sweep_thr[3 * index]
-    let centre[code] = sweep_mid[3 * index]
+    let level[code] = sweep_thr[2 * index]
+    let centre[code] = sweep_mid[2 * index]
     let filled[code] = filled[code] + 1
     let index = index + 1
   end

@@ -25,7 +25,7 @@ rbit5 bit5 d5 1k
 rbit6 bit6 d6 1k
 rbit7 bit7 d7 1k
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd 0 court_dac
+xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid vdd 0 court_dac
 
 * discriminator, sig held at vmid through the preamplifier's coupling network
 xdisc sig thr hyst0 hyst1 nb out vdd 0 court_disc
@@ -39,6 +39,11 @@ cout out 0 20f
 
 .control
 set num_threads=1
+
+* Every noise run solves its operating point from scratch. At tt the plain
+* Newton start failed at all three codes before gmin stepping took over, so go
+* to gmin stepping at once.
+option noopiter
 let noise_mv = 0
 
 foreach code 0 128 255

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from court import ngspice
-from court.deck import channel_netlist
+from court.deck import channel_netlist, control
 from court.measure import arrival
 
 # Each figure is a difference of two arrivals at the same step, and 10, 20 and 40 ps steps
@@ -32,18 +32,13 @@ def transient(corner, point, sequence):
     deck = channel_netlist(corner, code=point.threshold_code, hyst_code=point.hyst_code, inj_enable=False,
                            hits=sequence.hits)
     body = f"""
-.control
-set wr_singlescale
-set wr_vecnames
 save v(out)
 tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}
 wrdata {sequence.name}.txt v(out)
 let points = length(time)
 echo "transient_points = $&points"
-.endc
-.end
 """
-    ngspice.run(deck + body, corner.folder, sequence.name, required=("transient_points",))
+    ngspice.run(deck + control(body), corner.folder, sequence.name, required=("transient_points",))
     table = ngspice.read_table(corner.folder / f"{sequence.name}.txt", ["time", "v(out)"])
     if table["time"][-1] < stop * (1 - 1e-6):
         raise ngspice.SpiceError(f"the {sequence.name} transient ended at {table['time'][-1]:g} s")
@@ -82,3 +77,4 @@ def baseline_cases(corner, point):
         else:
             result[name] = abs(late - early) * 1e12
     return result
+

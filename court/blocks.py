@@ -5,15 +5,16 @@ from dataclasses import dataclass
 import numpy as np
 
 from court import ngspice
+from court.deck import control, header
 from court.edges import crossings
 from court.noise import integrated_rms
-from court.procedure import NOISE_BAND, control, hyst_commands
+from court.procedure import NOISE_BAND, hyst_commands
 from court.threshold import hysteresis, trip_point
 
 PREAMP_HITS_3PF = ((6e-15, 3e-9), (10e-15, 28e-9), (20e-15, 53e-9), (100e-15, 78e-9))
 PREAMP_HITS_6PF = ((10e-15, 3e-9),)
 PREAMP_WINDOW = 24e-9
-PREAMP_STEP = 10e-12
+PREAMP_STEP = 20e-12
 # thr sits a few mV above sig's rest, as in the channel at its operating threshold,
 # so the discriminator loads sig as it does while a hit crosses
 PREAMP_THR_ABOVE = 4e-3
@@ -28,7 +29,7 @@ SLOPES = ()
 HIT_CHARGES = (6e-15, 10e-15, 20e-15)
 HIT_SETTLE = 3e-9
 HIT_DECIMATION = 4
-DELAY_STEP = 10e-12
+DELAY_STEP = 20e-12
 DC_SPAN = 12e-3
 DC_STEP = 0.05e-3
 TRANSFER_SPAN = 150e-3
@@ -42,14 +43,7 @@ def reference_level(vdd):
 
 
 def block_header(corner, title):
-    return "\n".join([
-        f"* {title} at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ngspice.project_root() / 'benches' / 'sensor.spice'}",
-        ".include sg13g2_stdcell.spice",
-        ".options method=gear reltol=1e-4 itl1=300 itl2=200",
-        "",
+    return header(corner, title) + "\n".join([
         "vsupply vdd 0 {vdd}",
         "vlogic vlogic 0 {vdd}",
         "xbias pb nb ncas vdd 0 court_bias",

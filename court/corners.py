@@ -5,33 +5,14 @@ import pathlib
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 
-from court.results import netlist
+from court.configuration import config_rows
+from court.results import list_table, netlist
 
 VERDICT = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed) on the (?P<netlist>[\w ]+?): (?P<value>\S+)"
                      r"(?: [^(]*?)? \((?P<limit>[^()]+)\) at (?P<where>\S+)(?P<at>(?: \w+=\S+)*)(?:;.*)?$")
 OTHER = re.compile(r"^row (?P<name>\w+), (?P<reason>.+)$")
-
-
-@dataclass
-class Row:
-    name: str
-    bench: str
-    samples: int = 0
-    unit: str = ""
-    minimum: float = None
-    maximum: float = None
-    corners: tuple = ()
-
-    def limit(self):
-        parts = []
-        if self.minimum is not None:
-            parts.append(f"at least {self.minimum:g}")
-        if self.maximum is not None:
-            parts.append(f"at most {self.maximum:g}")
-        return ", ".join(parts) + (f" {self.unit}" if self.unit else "")
 
 
 @dataclass
@@ -49,34 +30,6 @@ class Cell:
         if self.status in ("met", "missed"):
             return f"{self.value} {self.status}"
         return f"{self.status} ({self.reason})"
-
-
-def config_rows(path, root=None):
-    """Spec rows of a configuration and its includes, in the order that they are read."""
-    path = pathlib.Path(path)
-    root = pathlib.Path(root) if root is not None else pathlib.Path.cwd()
-    rows = []
-    seen = set()
-
-    def read(file):
-        if file in seen:
-            raise ValueError(f"{file} is included twice")
-        seen.add(file)
-        if not file.is_file():
-            raise FileNotFoundError(f"no configuration {file}")
-        table = tomllib.loads(file.read_text())
-        included = table.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(root / name)
-        for row in table.get("spec", []):
-            bench, dot, _ = row["figure"].partition(".")
-            if not dot:
-                raise ValueError(f"row {row['name']} has no bench in its figure {row['figure']}")
-            rows.append(Row(row["name"], bench, row.get("samples", 0), row.get("unit", ""), row.get("min"),
-                            row.get("max"), tuple(row.get("corners", ()))))
-
-    read(path if path.is_absolute() else root / path)
-    return rows
 
 
 def parse_log(text, corner):
@@ -145,14 +98,6 @@ def read_run(folder):
         if not run.get(key):
             raise ValueError(f"run record {path} has no {key}")
     return run
-
-
-def list_table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return lines
 
 
 def bench_netlists(folder, benches, corners):

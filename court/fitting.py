@@ -22,7 +22,7 @@ PREAMP_FIT_WINDOW = 24e-9
 RISE_SPAN = 3e-9
 RISE_WEIGHT = 4.0
 CLIP_STRIDE = 4
-COMPARATOR_STEP = 4e-12
+COMPARATOR_STEP = 8e-12
 COMPARATOR_EVALUATIONS = 40
 # TOA comes from the rising edges, so the falling ones weigh less in the fit
 FALL_WEIGHT = 0.3

@@ -1,7 +1,7 @@
 """Model bench: block runs on transistors, the fitted Verilog-A channel, its agreement and walk residual.
 
 The model is fitted at the bench's own corner. Its TOA at 10 fC is compared with one
-transistor channel transient at the operating threshold and hysteresis code, and the
+transistor channel transient at the same threshold code and hysteresis code, and the
 walk correction is fitted on one set of charges and judged on charges that it never saw.
 """
 
@@ -13,14 +13,21 @@ from dataclasses import dataclass
 import numpy as np
 
 from court import blocks, fitting, ngspice, procedure, walk
-from court.deck import Corner
+from court.deck import DC_AID_OHM, Corner, control, header
 from court.edges import crossings
-from court.margin import threshold_margin
+from court.margin import margin_at
 from court.noise import integrated_rms
 
+# The agreement needs the model and the transistors at one threshold, not the trim search
+# that finds the operating one, so the bench takes the operating point that the timing
+# bench finds at every corner (threshold code 131, hysteresis code 2) and measures the
+# trip there afresh.
+THRESHOLD_CODE = 131
+HYST_CODE = 2
 HIT_START = 3e-9
 AGREEMENT_CHARGE = 10e-15
-AGREEMENT_STOP = 20e-9
+# the transistor transient ends once the TOA is in
+AGREEMENT_STOP = HIT_START + 5e-9
 AGREEMENT_STEP = 10e-12
 CALIBRATION_CHARGES = tuple(charge * 1e-15 for charge in range(6, 21, 2))
 TEST_COUNT = 24
@@ -28,7 +35,7 @@ TEST_SEED = 8101
 TEST_SPACING = 0.1e-15
 REPORT_CHARGES = (6e-15, 10e-15, 20e-15)
 MODEL_STOP = 30e-9
-MODEL_STEP = 2e-12
+MODEL_STEP = 5e-12
 WALK_DEGREE = 3
 UNIT_NOISE = 1e-9
 
@@ -62,9 +69,7 @@ def model_cards(parameters):
 
 def channel_model_deck(corner, parameters, sensor_pf=3.0):
     return "\n".join([
-        f"* COURT channel model at {corner.name}",
-        f".include {corner.header}",
-        f".include {ngspice.project_root() / 'benches' / 'sensor.spice'}",
+        header(corner, "COURT channel model", cells=False, stdcells=False, options=None),
         model_cards(parameters),
         f"vref ref 0 {parameters.reference_v:.6f}",
         f"xsensor in 0 sensor_diode cs={sensor_pf}p",
@@ -92,7 +97,7 @@ destroy all
 """
     body += f'echo "{name}_done = 1"\n'
     deck = channel_model_deck(corner, parameters, sensor_pf)
-    ngspice.run(deck + procedure.control("save v(out) v(gain)\n" + body), folder, name, required=(f"{name}_done",),
+    ngspice.run(deck + control("save v(out) v(gain)\n" + body), folder, name, required=(f"{name}_done",),
                 osdi=True)
     results = []
     for index, charge in enumerate(charges):
@@ -113,6 +118,18 @@ def hit_edges(time, out, level, start, charge):
     return rises[0] - start, falls[0] - rises[0]
 
 
+def hit_arrival(time, out, level, start, charge):
+    """TOA of the one rising edge that a hit makes on out in a run that ends before the pulse does."""
+    rises = crossings(time, out, level, rising=True)
+    falls = crossings(time, out, level, rising=False)
+    if out[0] > level:
+        raise ngspice.SpiceError(f"out starts high before the {charge * 1e15:.3g} fC hit")
+    if rises.size != 1 or falls.size != 0 or not rises[0] > start:
+        raise ngspice.SpiceError(f"the {charge * 1e15:.3g} fC hit gives {rises.size} rising and {falls.size} falling"
+                                 " edges, not one arrival")
+    return rises[0] - start
+
+
 def model_noise(corner, folder, parameters, name):
     """Total noise at the model's gain-stage output, 1 kHz to 10 GHz."""
     low, high = procedure.NOISE_BAND
@@ -123,7 +140,7 @@ wrdata {name}.txt onoise_spectrum
 echo "{name}_done = 1"
 """
     # sig held a few mV under thr by a shifted threshold, as in the transistor .noise run
-    ngspice.run(channel_model_deck(corner, parameters) + procedure.control(body), folder, name,
+    ngspice.run(channel_model_deck(corner, parameters) + control(body), folder, name,
                 required=(f"{name}_done",), osdi=True)
     spectrum = ngspice.read_table(folder / f"{name}.txt", ["frequency", "onoise_spectrum"])
     return integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *procedure.NOISE_BAND)
@@ -146,8 +163,7 @@ def model_delays(corner, folder, parameters, edges, stop):
     points = blocks.stimulus_points(edges, stop)
     pwl = " ".join(f"{time:.6g} {parameters.reference_v + value:.6f}" for time, value in points)
     deck = "\n".join([
-        f"* COURT discriminator model at {corner.name}",
-        f".include {corner.header}",
+        header(corner, "COURT discriminator model", cells=False, files=(), stdcells=False, options=None),
         model_cards(parameters),
         f"vsig sig 0 pwl({pwl})",
         f"vthr thr 0 {parameters.reference_v:.6f}",
@@ -160,7 +176,7 @@ tran {MODEL_STEP:g} {stop:g} 0 {MODEL_STEP:g}
 wrdata model_delay.txt v(out)
 echo "model_delay_done = 1"
 """
-    ngspice.run(deck + procedure.control(body), folder, "model_delay", required=("model_delay_done",), osdi=True)
+    ngspice.run(deck + control(body), folder, "model_delay", required=("model_delay_done",), osdi=True)
     table = ngspice.read_table(folder / "model_delay.txt", ["time", "v(out)"])
     return blocks.edge_delays(table["time"], table["v(out)"], corner.vdd / 2, edges)
 
@@ -177,9 +193,11 @@ def centred(edges, centre):
 
 @dataclass
 class FittedChannel:
-    """The operating point, the block runs and the model fitted to them at one corner."""
+    """The threshold, the block runs and the model fitted to them at one corner."""
 
-    point: procedure.OperatingPoint
+    threshold_code: int
+    hyst_code: int
+    channel_noise_v: float
     distance_v: float
     parameters: ModelParameters
     edges: list
@@ -193,16 +211,21 @@ class FittedChannel:
     comparator_rms: float
 
 
-def fit_channel(corner, folder):
-    """Operating threshold on transistors, the block runs at its hysteresis code, and the fits."""
-    point = procedure.operating_point(corner, folder)
-    margin = threshold_margin(corner, folder, point)
+def fit_channel(corner, folder, threshold_code=THRESHOLD_CODE, hyst_code=HYST_CODE):
+    """Trip and noise at one threshold on transistors, the block runs at its hysteresis code, and the fits."""
+    # The sweep's step and end need sig - thr per ampere and the DAC step only roughly, so
+    # they take the design's values: the DC aid beside Rb, and vdd/1200.
+    rsig = DC_AID_OHM * fitting.BIAS_OHM / (DC_AID_OHM + fitting.BIAS_OHM)
+    expected = (threshold_code - procedure.CENTRE_CODE) * corner.vdd / 1200
+    margin = margin_at(corner, folder, threshold_code, hyst_code, rsig, expected)
+    if not margin.trip_mv > margin.rest_mv:
+        raise ngspice.SpiceError(f"threshold code {threshold_code} leaves the trip at or below rest")
 
     distance = (margin.trip_mv - margin.rest_mv) * 1e-3
-    rise, fall, width, transfer, response, noise = blocks.disc_statics(corner, folder, point.hyst_code)
-    pulses = blocks.preamp_pulses(corner, folder, point.hyst_code)
+    rise, fall, width, transfer, response, noise = blocks.disc_statics(corner, folder, hyst_code)
+    pulses = blocks.preamp_pulses(corner, folder, hyst_code)
     hits = [pulse for pulse in pulses if pulse.sensor_pf == 3.0 and pulse.charge in blocks.HIT_CHARGES]
-    delays, edges, delay_stop = blocks.disc_delays(corner, folder, point.hyst_code, rise, fall, hits=hits,
+    delays, edges, delay_stop = blocks.disc_delays(corner, folder, hyst_code, rise, fall, hits=hits,
                                                    distance=distance)
 
     preamp, preamp_rms, clip_rms = fitting.fit_preamp(pulses)
@@ -214,8 +237,10 @@ def fit_channel(corner, folder):
     # the model trips at +width/2, so thr sits that much below the measured trip
     parameters = ModelParameters(preamp=preamp, stage=stage, comparator=comparator, reference_v=reference,
                                  threshold_v=reference + distance - width / 2, vdd=corner.vdd)
-    parameters.preamp_noise = fit_preamp_noise(corner, folder, parameters, point.gain_noise_mv * 1e-3)
-    return FittedChannel(point=point, distance_v=distance, parameters=parameters, edges=edges, delays=delays,
+    channel_noise = margin.sigma_mv * margin.gain * 1e-3
+    parameters.preamp_noise = fit_preamp_noise(corner, folder, parameters, channel_noise)
+    return FittedChannel(threshold_code=threshold_code, hyst_code=hyst_code, channel_noise_v=channel_noise,
+                         distance_v=distance, parameters=parameters, edges=edges, delays=delays,
                          delay_stop=delay_stop, pulses=pulses, hysteresis_v=width, offset_v=offset,
                          preamp_rms=preamp_rms, clip_rms=clip_rms, comparator_rms=comparator_rms)
 
@@ -224,8 +249,8 @@ def fitted_figures(fitted):
     preamp, stage = fitted.parameters.preamp, fitted.parameters.stage
     comparator = fitted.parameters.comparator
     figures = {
-        "threshold_code": fitted.point.threshold_code,
-        "hyst_code": fitted.point.hyst_code,
+        "threshold_code": fitted.threshold_code,
+        "hyst_code": fitted.hyst_code,
         "threshold_above_rest_mv": fitted.distance_v * 1e3,
         "disc_hysteresis_mv": fitted.hysteresis_v * 1e3,
         "disc_offset_mv": fitted.offset_v * 1e3,
@@ -243,7 +268,7 @@ def fitted_figures(fitted):
         "fit_gain_noise_mv": stage.noise_v * 1e3,
         "fit_gain_en_nv": stage.input_noise * 1e9,
         "fit_preamp_en_nv": fitted.parameters.preamp_noise * 1e9,
-        "channel_noise_mv": fitted.point.gain_noise_mv,
+        "channel_noise_mv": fitted.channel_noise_v * 1e3,
         "fit_beta": comparator.beta,
         "fit_kc_per_v": comparator.kc,
         "fit_tauc_rise_ps": comparator.tauc_rise * 1e12,
@@ -262,22 +287,17 @@ def main():
     folder = corner.folder
     fitted = fit_channel(corner, folder)
     parameters = fitted.parameters
-    point = fitted.point
 
-    # transistor channel at 10 fC, at the operating threshold and hysteresis code
-    table = procedure.transient(corner, folder, "agreement", point.threshold_code, point.hyst_code,
+    # transistor channel at 10 fC, at the same threshold and hysteresis code
+    table = procedure.transient(corner, folder, "agreement", fitted.threshold_code, fitted.hyst_code,
                                 AGREEMENT_STOP, AGREEMENT_STEP, hits=((AGREEMENT_CHARGE, HIT_START),))
-    toa_channel, tot_channel = hit_edges(table["time"], table["v(out)"], corner.vdd / 2, HIT_START,
-                                         AGREEMENT_CHARGE)
+    toa_channel = hit_arrival(table["time"], table["v(out)"], corner.vdd / 2, HIT_START, AGREEMENT_CHARGE)
 
     # model against transistors
     model_edges = centred(fitted.edges, fitted.offset_v)
     modelled_delays = model_delays(corner, folder, parameters, model_edges, fitted.delay_stop)
     agreement = model_hits(corner, folder, parameters, (AGREEMENT_CHARGE,) + REPORT_CHARGES, "model_report")
-    figures = {
-        "toa_error_ps": abs(agreement[0][0] - toa_channel) * 1e12,
-        "tot_error_ps": abs(agreement[0][1] - tot_channel) * 1e12,
-    }
+    figures = {"toa_error_ps": abs(agreement[0][0] - toa_channel) * 1e12}
 
     # walk correction: fitted on the calibration charges, judged on fresh ones
     calibration = model_hits(corner, folder, parameters, CALIBRATION_CHARGES, "model_calibration")
@@ -289,7 +309,6 @@ def main():
     figures["walk_span_ps"] = (judged[:, 0].max() - judged[:, 0].min()) * 1e12
     figures["test_charges"] = len(charges)
     figures["toa_10fc_channel_ns"] = toa_channel * 1e9
-    figures["tot_10fc_channel_ns"] = tot_channel * 1e9
     figures.update(fitted_figures(fitted))
     for edge, measured, modelled in zip(fitted.edges, fitted.delays, modelled_delays):
         figures[f"delay_{edge.name}_ps"] = measured * 1e12
@@ -297,8 +316,7 @@ def main():
     for charge, (toa, tot) in zip(REPORT_CHARGES, agreement[1:]):
         figures[f"model_toa_{charge * 1e15:g}fc_ns"] = toa * 1e9
         figures[f"model_tot_{charge * 1e15:g}fc_ns"] = tot * 1e9
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
     return 0
 
 

@@ -60,14 +60,39 @@ def write_spiceinit(folder, model=False):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def parse_figures(text):
-    """Every 'name = number' line of an ngspice log, later lines winning."""
+def parse_figures(text, names=None, source="the log"):
+    """Every 'name = number' line of an ngspice log, later lines winning.
+
+    Given names, each is looked for anywhere on a line instead, and must be printed as a
+    number with the same value every time. source names the log in the errors.
+    """
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    if names is None:
+        for line in text.splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        return figures
+
+    number = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+    for name in names:
+        values = re.findall(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s,;]+)", text)
+        if not values:
+            raise SpiceError(f"{source} prints no {name}")
+        for value in values:
+            if not number.fullmatch(value):
+                raise SpiceError(f"{source} prints {name} = {value}, which is not a number")
+        found = {float(value) for value in values}
+        if len(found) > 1:
+            raise SpiceError(f"{source} prints {name} more than once, with different values")
+        figures[name] = found.pop()
     return figures
+
+
+def print_figures(figures):
+    """A bench's figures as the 'name = number' lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def check_log(text, required=()):

@@ -2,7 +2,7 @@
 
 import sys
 
-from court import procedure
+from court import ngspice, procedure
 from court.deck import Corner
 from court.edges import HitWindow, edge_report
 from court.threshold import codes_in_dac
@@ -10,7 +10,8 @@ from court.threshold import codes_in_dac
 HITS = ((6e-15, 3e-9),)
 WINDOWS = (HitWindow("q6", 2e-9, 22e-9),)
 STOP = 22e-9
-MAX_STEP = 10e-12
+# whether the hit fires, which needs no fine step
+MAX_STEP = 50e-12
 
 
 def main():
@@ -29,8 +30,7 @@ def main():
     }
     if len(report.pairs["q6"]) == 1:
         figures["toa_6fc_ns"] = (report.pairs["q6"][0][0] - HITS[0][1]) * 1e9
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
     return 0
 
 

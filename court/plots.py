@@ -18,8 +18,8 @@ from PIL import Image, PngImagePlugin
 
 from court import ngspice
 from court.blocks import PREAMP_HITS_3PF, cut_pulse
-from court.corners import config_rows
-from court.results import CORNERS, EXTRACTED
+from court.configuration import config_rows, corner_names
+from court.results import EXTRACTED
 
 WIDTH_IN = 6.0
 HEIGHT_IN = 4.0
@@ -89,7 +89,7 @@ def run_folders(benches):
                 continue
             match = SAMPLE.match(folder.name)
             corner = match["corner"] if match else folder.name
-            if corner not in CORNERS:
+            if corner not in corner_names():
                 raise PlotError(f"{folder} is neither a corner nor a mismatch sample of one")
             if match:
                 taken = samples.setdefault(corner, {})
@@ -104,10 +104,11 @@ def run_folders(benches):
 
 
 def need_typical(corners, benches):
-    if CORNERS[0] not in corners:
+    typical = corner_names()[0]
+    if typical not in corners:
         names = ", ".join(str(bench) for bench in benches)
-        raise PlotError(f"no run at {CORNERS[0]} in {names}")
-    missing = [corner for corner in CORNERS if corner not in corners]
+        raise PlotError(f"no run at {typical} in {names}")
+    missing = [corner for corner in corner_names() if corner not in corners]
     return f"no run at {', '.join(missing)}" if missing else ""
 
 
@@ -135,20 +136,10 @@ def shown_path(path):
 
 def log_figures(text, names, path):
     """Values of 'name = number', anywhere on a line, for each of the names."""
-    found = {}
-    for name in names:
-        values = [match.group(1) for match in re.finditer(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s,;]+)", text)]
-        if not values:
-            raise PlotError(f"{path} prints no {name}")
-        numbers = set()
-        for value in values:
-            if not NUMBER.match(value):
-                raise PlotError(f"{path} prints {name} = {value}, which is not a number")
-            numbers.add(float(value))
-        if len(numbers) > 1:
-            raise PlotError(f"{path} prints {name} more than once, with different values")
-        found[name] = numbers.pop()
-    return found
+    try:
+        return ngspice.parse_figures(text, names, source=path)
+    except ngspice.SpiceError as error:
+        raise PlotError(str(error)) from None
 
 
 def clean_log(path):
@@ -171,7 +162,7 @@ def read_hysteresis(path):
 
 
 def read_supply(path):
-    """Supply transfer to sig - thr in dB at 1, 10 and 100 MHz from a channel bench log."""
+    """Supply transfer to sig - thr in dB at 1, 10 and 100 MHz from a timing bench log."""
     names = [f"supply_to_input_{frequency}mhz_db" for frequency in SUPPLY_FREQUENCIES]
     figures = log_figures(clean_log(path), names, path)
     return np.array([frequency * 1e6 for frequency in SUPPLY_FREQUENCIES]), np.array([figures[name] for name in names])
@@ -329,13 +320,13 @@ def plain_ticks(axis):
 
 def corner_style(corner):
     colour, dash = CORNER_STYLES[corner]
-    return dict(color=colour, linestyle=dash, linewidth=1.5 if corner == CORNERS[0] else 1.0)
+    return dict(color=colour, linestyle=dash, linewidth=1.5 if corner == corner_names()[0] else 1.0)
 
 
 def preamp_figure(benches):
     corners, _ = run_folders(benches)
     note = need_typical(corners, benches)
-    pulses = {corner: read_pulses(corners[corner] / "preamp_3pf.txt") for corner in CORNERS if corner in corners}
+    pulses = {corner: read_pulses(corners[corner] / "preamp_3pf.txt") for corner in corner_names() if corner in corners}
     netlist = netlist_label(corners[corner] for corner in pulses)
 
     figure, axes = new_figure(1, len(PREAMP_CHARGES), sharex=True)
@@ -355,7 +346,8 @@ def preamp_figure(benches):
 def hyst_figure(benches):
     corners, samples = run_folders(benches)
     note = need_typical(corners, benches)
-    at_corners = {corner: read_hysteresis(corners[corner] / "run.log") for corner in CORNERS if corner in corners}
+    at_corners = {corner: read_hysteresis(corners[corner] / "run.log")
+                  for corner in corner_names() if corner in corners}
     at_samples = {corner: [read_hysteresis(folder / "run.log") for _, folder in found]
                   for corner, found in samples.items()}
     netlist = netlist_label([corners[corner] for corner in at_corners]
@@ -385,7 +377,7 @@ def hyst_figure(benches):
 def supply_figure(benches):
     corners, _ = run_folders(benches)
     note = need_typical(corners, benches)
-    transfers = {corner: read_supply(corners[corner] / "command.log") for corner in CORNERS if corner in corners}
+    transfers = {corner: read_supply(corners[corner] / "command.log") for corner in corner_names() if corner in corners}
     netlist = netlist_label(corners[corner] for corner in transfers)
 
     figure, axis = new_figure()
@@ -402,9 +394,10 @@ def supply_figure(benches):
 
 def dac_figure(benches):
     _, samples = run_folders(benches)
-    if CORNERS[0] not in samples:
-        raise PlotError(f"no mismatch sample at {CORNERS[0]} in {', '.join(str(bench) for bench in benches)}")
-    found = samples[CORNERS[0]]
+    typical = corner_names()[0]
+    if typical not in samples:
+        raise PlotError(f"no mismatch sample at {typical} in {', '.join(str(bench) for bench in benches)}")
+    found = samples[typical]
     curves = [dac_curves(read_dac_levels(folder / "dac_levels.txt")) for _, folder in found]
     netlist = netlist_label(folder for _, folder in found)
     limit = spec_limit("dac_dnl", "max")
@@ -425,7 +418,7 @@ def dac_figure(benches):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     source = source_line(benches, netlist)
-    title = f"Threshold DAC transfer and DNL, {len(found)} mismatch samples at {CORNERS[0]}"
+    title = f"Threshold DAC transfer and DNL, {len(found)} mismatch samples at {typical}"
     return finish(figure, title, source), ""
 
 
@@ -528,7 +521,7 @@ def walk_figure(walk_path):
 
 # command line
 
-BENCH_OPTIONS = (("preamp", "model"), ("hyst", "hyst"), ("supply", "channel"), ("dac", "dac"))
+BENCH_OPTIONS = (("preamp", "model"), ("hyst", "hyst"), ("supply", "timing"), ("dac", "dac"))
 PLOTS = {
     "preamp": ("preamp_pulse.png", lambda options: preamp_figure(options.preamp)),
     "hyst": ("hyst_codes.png", lambda options: hyst_figure(options.hyst)),

@@ -5,9 +5,9 @@ import csv
 import pathlib
 import re
 import sys
-import tomllib
 
-CORNERS = ("tt_1v20_27c", "ss_1v14_m30c", "ss_1v14_50c", "ff_1v26_m30c", "ff_1v26_50c")
+from court.configuration import config_rows, corner_names
+
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
 # benches whose figures come from the channel model, fitted to block runs at each corner
 MODEL_BENCHES = ("model",)
@@ -25,30 +25,11 @@ def read_values(path):
             raise ValueError(f"{path} is not a sign-off values file")
         for record in reader:
             corner = record["where"].split()[0]
-            if corner not in CORNERS:
+            if corner not in corner_names():
                 raise ValueError(f"unknown corner {corner!r} in {path}")
             entry = values.setdefault(record["row"], {"unit": record["unit"], "by_corner": {}})
             entry["by_corner"].setdefault(corner, []).append(float(record["value"]))
     return values
-
-
-def row_benches(config):
-    """Bench of every row in a configuration and the files that it includes."""
-    config = pathlib.Path(config)
-    root = config.parent.parent
-    benches = {}
-    pending = [config]
-    while pending:
-        path = pending.pop()
-        if not path.is_file():
-            raise FileNotFoundError(f"no configuration {path}")
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        if "include" in data:
-            pending.append(root / data["include"])
-        for spec in data.get("spec", []):
-            benches[spec["name"]] = spec["figure"].split(".")[0]
-    return benches
 
 
 def netlist(run, bench):
@@ -76,33 +57,43 @@ def source(bench, netlist_text):
     return netlist_text
 
 
-def cells_of(values, rows, netlists):
-    """Each row's unit, netlist and one cell a corner."""
-    result = []
+def limit_text(row):
+    """The row's limit without its unit, marked when the row is a stretch goal that gates nothing."""
+    return row.limit(unit=False) + (" (stretch)" if row.stretch else "")
+
+
+def table_rows(values, rows, netlists, limits):
+    """The header, then each row's unit, limit, netlist and one cell a corner."""
+    corners = corner_names()
+    result = [["row", "unit", "limit", "netlist", *corners]]
     for row in rows:
         entry = values.get(row)
         if entry is None:
-            result.append((row, "", "", ["not run"] * len(CORNERS)))
+            result.append([row, "", limits[row], "", *["not run"] * len(corners)])
             continue
-        cells = [spread(entry["by_corner"][corner]) if corner in entry["by_corner"] else "" for corner in CORNERS]
-        result.append((row, entry["unit"], netlists[row], cells))
+        cells = [spread(entry["by_corner"][corner]) if corner in entry["by_corner"] else "" for corner in corners]
+        result.append([row, entry["unit"], limits[row], netlists[row], *cells])
     return result
 
 
-def table(values, rows, netlists):
-    lines = ["| row | unit | netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
-    for row, unit, netlist_text, cells in cells_of(values, rows, netlists):
-        lines.append(f"| {row} | {unit} | {netlist_text} | " + " | ".join(cells) + " |")
+def list_table(rows):
+    """Lines of a reStructuredText list table, the first row its header."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def table(values, rows, netlists, limits):
+    header, *body = table_rows(values, rows, netlists, limits)
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in body]
     return "\n".join(lines)
 
 
-def rst_table(values, rows, netlists):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit", "     - netlist"]
-    lines += [f"     - {corner}" for corner in CORNERS]
-    for row, unit, netlist_text, cells in cells_of(values, rows, netlists):
-        lines += [f"   * - {row}", f"     - {unit}", f"     - {netlist_text}"]
-        lines += [f"     - {cell}" for cell in cells]
-    return "\n".join(lines)
+def rst_table(values, rows, netlists, limits):
+    return "\n".join(list_table(table_rows(values, rows, netlists, limits)))
 
 
 def main(argv=None):
@@ -113,10 +104,15 @@ def main(argv=None):
     parser.add_argument("--rst", action="store_true", help="a reStructuredText list table in place of Markdown")
     arguments = parser.parse_args(argv)
     values = read_values(pathlib.Path(arguments.run) / "spec" / "values.csv")
-    benches = row_benches(arguments.config)
-    netlists = {row: source(benches[row], netlist(arguments.run, benches[row]))
+    config = pathlib.Path(arguments.config).resolve()
+    specs = {row.name: row for row in config_rows(config, config.parent.parent)}
+    unknown = [row for row in arguments.rows if row not in specs]
+    if unknown:
+        raise ValueError(f"{arguments.config} and its includes give no row {', '.join(unknown)}")
+    limits = {row: limit_text(specs[row]) for row in arguments.rows}
+    netlists = {row: source(specs[row].bench, netlist(arguments.run, specs[row].bench))
                 for row in arguments.rows if row in values}
-    print((rst_table if arguments.rst else table)(values, arguments.rows, netlists))
+    print((rst_table if arguments.rst else table)(values, arguments.rows, netlists, limits))
     return 0
 
 

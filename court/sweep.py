@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from court import model, ngspice, procedure, walk
-from court.deck import Corner
+from court.deck import Corner, control
 from court.edges import crossings, slope_at
 
 CHARGES_FC = tuple(float(value) for value in np.round(np.geomspace(1, 100, 41), 2))
@@ -21,6 +21,8 @@ WIDE_FROM_FC = 6.0
 TRANSISTOR_TESTS = 6
 TRANSISTOR_JOBS = 4
 INJECTION_START = 3e-9
+# whole pulses on transistors, for their TOT
+HIT_STOP = 20e-9
 
 
 def model_record(corner, folder, parameters, charges, sensor_pf, name):
@@ -36,7 +38,7 @@ destroy all
 """
     body += f'echo "{name}_done = 1"\n'
     deck = model.channel_model_deck(corner, parameters, sensor_pf)
-    ngspice.run(deck + procedure.control(body), folder, name, required=(f"{name}_done",), osdi=True)
+    ngspice.run(deck + control(body), folder, name, required=(f"{name}_done",), osdi=True)
     rows = []
     for index, charge in enumerate(charges):
         table = ngspice.read_table(folder / f"{name}_{index}.txt", ["time", "v(out)", "v(gain)"])
@@ -52,7 +54,7 @@ destroy all
 
 
 def transistor_hit(corner, folder, name, point, hits=(), injections=()):
-    table = procedure.transient(corner, folder, name, point.threshold_code, point.hyst_code, model.AGREEMENT_STOP,
+    table = procedure.transient(corner, folder, name, point.threshold_code, point.hyst_code, HIT_STOP,
                                 model.AGREEMENT_STEP, hits=hits, injections=injections, inj_enable=bool(injections))
     start = hits[0][1] if hits else injections[0][0]
     charge = hits[0][0] if hits else 10e-15
@@ -85,14 +87,15 @@ def write_csv(path, header, rows):
 def main():
     corner = Corner()
     folder = corner.folder
-    fitted = model.fit_channel(corner, folder)
+    point = procedure.operating_point(corner, folder)
+    fitted = model.fit_channel(corner, folder, point.threshold_code, point.hyst_code)
     parameters = fitted.parameters
-    point = fitted.point
     figures = model.fitted_figures(fitted)
 
     # model from 1 to 100 fC, with the jitter estimate from the transistors' .noise
     noise = {3.0: point.gain_noise_mv * 1e-3,
-             6.0: procedure.gain_stage_noise(corner, folder, "noise_6pf", point.noise_current, sensor_pf=6.0)}
+             6.0: procedure.gain_stage_noise(corner, folder, "noise_6pf", point.noise_current, sensor_pf=6.0,
+                                               nodesets=point.nodesets)}
     record = []
     for sensor_pf in SENSORS_PF:
         charges = tuple(charge * 1e-15 for charge in CHARGES_FC)
@@ -162,8 +165,7 @@ def main():
     _, _, _, upper_residual = wide_walk([row for row in rows_3pf if row[0] >= WIDE_FROM_FC])
     figures["wide_walk_from_6fc_residual_ps"] = float(np.sqrt(np.mean(np.square(upper_residual)))) * 1e12
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
     return 0
 
 

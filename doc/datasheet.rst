@@ -120,8 +120,12 @@ other way. The procedure has four steps.
    sigmas, rounded up to whole steps.
 
 The simulated procedure is ``court/procedure.py``. It sweeps a current into ``sig`` to find
-each trip finely and then walks the codes over a dozen steps on either side, in one ngspice
-session per step on the same netlist and mismatch draw.
+each trip, coarsely first and then in 0.1 mV steps through the cell where ``out`` switched,
+for hysteresis codes 3 and 2 (and 1 and 0 only if neither lies within three sigmas). It then
+steps the DAC code from three below to three above the code that the trip predicts, or six
+where the state does not change inside three. Each step is an ngspice session on the same
+netlist and mismatch draw. Step 1 runs only in the ``operating`` bench, whose mismatch samples
+check that the offset code lies on the DAC; the other benches need only steps 2 to 4.
 
 Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 4c8d461 (extracted discriminator):
 
@@ -194,8 +198,9 @@ in any ngspice analysis.
        ``out = vdd/2 (1 + tanh(20 b))``
 
 The ``model`` bench fits the model at every corner from block runs on transistors, with the
-discriminator extracted. It finds the operating threshold and hysteresis code with the same
-procedure as above, then runs:
+discriminator extracted. It works at threshold code 131 and hysteresis code 2, the operating
+point that the procedure above finds at every corner, and measures the rising trip there
+afresh with a current swept into ``sig`` from rest, then runs:
 
 - the preamplifier with its bias, the injector and the discriminator as load, for 6, 10, 20 and
   100 fC on 3 pF and 10 fC on 6 pF. The linear parameters are fitted to the 6 to 20 fC pulses
@@ -210,9 +215,10 @@ procedure as above, then runs:
 - the preamplifier's input noise is set so that the model's total noise at the gain stage
   equals the transistors'.
 
-The model then runs one 10 fC hit, which is compared with one transistor channel transient at
-the same corner, threshold code and hysteresis code (model_agreement), and the walk correction
-is judged on it (walk_residual). The fitted parameters and the comparison, from the same CI run, generated into doc/model_table.rst by ``make tables``:
+The model then runs one 10 fC hit, whose TOA is compared with that of one transistor channel
+transient at the same corner, threshold code and hysteresis code (model_agreement). The
+transistor transient ends 5 ns after the hit, once its TOA is in. The walk correction is
+judged on the model (walk_residual). The fitted parameters and the comparison, from the same CI run, generated into doc/model_table.rst by ``make tables``:
 
 .. include:: model_table.rst
 

@@ -37,8 +37,9 @@ Preamplifier and injector
 
 Cascode out of saturation at ff, 50 C
    The output rests at the input device's Vgs, only 0.44 V at ff, 50 C, which left the
-   cascode 8 mV from saturation. A 39 kOhm rhigh from the input to ground lifts the output
-   about 0.12 V above the input, and every device now keeps at least 115 mV of margin.
+   cascode 8 mV from saturation. An rhigh of about 71 kOhm from the input to ground (1 um
+   wide and 52 um long, 52 squares at 1360 Ohm/sq) lifts the output about 0.12 V above the
+   input, and every device now keeps at least 115 mV of margin.
 
 Load overdrive too low from the unit mirror
    In the first cut, mirroring ``pb`` straight into the current-source load gave only the
@@ -157,8 +158,8 @@ Current-fed string failed the noise row
    fed by rppd resistors from the rails (27.1 kOhm at the top, 66.9 kOhm at the bottom),
    which leaves kT/C and the switch tree, 47 to 63 uV over the corners. The step now follows
    the supply (vdd/1200, 0.94 to 1.07 mV) instead of the bias, ``vmid`` is the string's own
-   tap at 2/3 vdd with about 26.5 kOhm of source resistance, and the ``pb`` and ``nb`` ports
-   are left unused.
+   tap at 2/3 vdd with about 26.5 kOhm of source resistance, and the DAC no longer takes
+   ``pb`` and ``nb``.
 
 Mismatched end currents
    With mirrors, a narrow NMOS sink was 10% off the PMOS source at the corners. Two unit
@@ -191,9 +192,9 @@ DAC code sweeps too slow in the whole channel
 
 Noise analysis did not converge at the offset code
    With hysteresis code 0 and the gain stage at its balance, the comparator sits exactly
-   at its trip and the operating point of .noise failed to converge. The noise run now
-   holds the comparator at code 3, which has one stable state there and does not add to
-   the noise at the gain-stage output.
+   at its trip and the operating point of .noise failed to converge. The noise run stays at
+   hysteresis code 0 and holds ``sig`` 3 mV below the code 0 trip with the current into
+   ``sig``, where the comparator has one stable state.
 
 Channel transient slow when cold
    At ss, 1.14 V, -30 C a 98 ns channel transient at a 10 ps maximum step took 13.5 minutes
@@ -383,6 +384,118 @@ Sign-off run past 30 minutes
    last 35 minutes at the lowest priority, so the figure is somewhat high, but the aim of 30
    minutes is not met. The runs do not share the threshold procedure, and the fault reruns the
    whole model bench at every corner; no further cut has been made.
+
+Sign-off time
+-------------
+
+The entries below come from ``signoff sim`` runs of single benches made while the benches
+were changed, on a machine that ran about eight jobs at once, as CI does. They name the
+corner. Every figure that a row judges was compared with the CI run of commit 4c8d461; all
+stayed within 2%, 0.5 ps or 0.02 mV of it unless an entry says otherwise.
+
+Cold operating points ate the threshold procedure
+   At tt the procedure took 265 s: 44 s to locate the DAC step (five operating points),
+   18 s for the coarse sweep, 11 s for the resistance without the DC aid, 146 s for the eight
+   hysteresis sweeps, 8 s of .noise and 38 s for the two code sweeps. Every ``op``, ``dc`` or
+   ``noise`` starts from a cold operating point, which takes 5 to 9 s on the whole channel
+   with KLU and went through dynamic gmin stepping each time. The hysteresis sweeps now run
+   as one ``.dc`` of a swept index (court.deck.Sequence), in which B-sources move the current
+   into ``sig`` and the hysteresis pins from point to point, so the sweeps pay for one cold
+   point instead of eight. A coarse pass on every fifth point finds the cell where each
+   sweep switches, and the fine pass walks there on the coarse points and through the cell
+   on every point, so each trip is interpolated between the same two points as before.
+   Only codes 3 and 2 are swept unless neither lies within three sigmas, because the
+   operating code is the highest that does. The coarse search spans 16 mV first and 48 mV
+   only if the trip is not inside, on the same grid. The code sweeps start three codes from
+   the predicted code instead of six, and six where the state does not change inside
+   three. At every corner the downward sweep switched at the predicted code. The procedure
+   now takes about 100 s at tt and gives the same threshold code, hysteresis code, gain and
+   sigma to the last printed digit at every corner.
+
+A stepped DAC code in a sequence did not converge
+   Two attempts put the DAC code into the sequence as well. Stepping it one code at a time
+   through the trim stalled at tt (vstep 21, node ``xchan.nb``, after out had switched), and
+   stepping 64 codes between points failed at ss_1v14_m30c. Driving the first point through
+   the B-sources alone also made the cold operating point fail at ss_1v14_m30c, where the
+   plain deck converges. A sequence therefore keeps the DAC code on ``vcode``, holds its first
+   point in the plain sources and only adds the moves through B-sources, and the DAC step is
+   measured with two operating points as before.
+
+.noise at ss_1v14_m30c spent 100 s on its operating point
+   The .noise runs use the sparse solver, whose cold operating point took 1,810 iterations
+   and 102 s at ss_1v14_m30c (70 s of it in factoring). Started from the node voltages of a
+   solved point nearby (``.nodeset`` from a ``wrdata ... all`` of the locate or margin
+   sweep) it took 11 iterations and gave the same total noise to eight digits. Nodesets on
+   the channel's own nodes only, without the DAC's, still needed gmin stepping.
+
+Benches that repeated the procedure
+   The procedure ran in the channel, timing, operating and model benches and again in the
+   model fault. The channel bench now keeps only the locked edge rows and the idle power at
+   its fixed code, and runs no procedure. The timing bench carries the supply steps as well,
+   and a new ``hits`` bench carries the three hits at the operating threshold and the
+   baseline cases, so each corner runs the procedure twice instead of three times. The
+   model row needs the model and the transistors at one threshold, so the model bench
+   measures the trip afresh at threshold code 131 and hysteresis code 2, the operating point
+   that the timing bench finds at every corner, and runs no trim. Its transistor transient
+   ends 5 ns after the hit, once the TOA is in, so the model bench no longer prints the
+   transistor TOT (the long record of ``make sweep`` still compares it).
+
+Coarser steps where no figure needs a fine one
+   The supply transient at a 50 ns maximum step instead of 5 ns gave the same excursions to
+   0.1 uV and the same edges at tt in 62 s instead of 319 s. The channel bench's three hits
+   at 50 ps instead of 20 ps gave the same edges and idle power in 73 s instead of 153 s.
+   The operating bench's 6 fC hit fires or not, and steps at 50 ps. In the model bench the
+   preamplifier and discriminator block runs step at 20 ps instead of 10 ps, the model's own
+   transients at 5 ps instead of 2 ps and the comparator fit at 8 ps instead of 4 ps. At tt
+   that moved model_agreement from 9.53 to 9.46 ps and walk_residual from 0.0956 to 0.0959 ps.
+
+Jitter hits kept their history
+   A trial ran each jitter hit from rest in its own short transient. jitter_10fc at tt moved
+   from 21.70 to 20.81 ps, because the estimate takes the slope from the two samples around
+   the crossing and the 10 fC hit no longer followed the 6 fC one by 20 ns. The 6 fC and
+   10 fC hits therefore stay in one transient at 10 ps, which now stops 2 ns after the 10 fC
+   hit starts instead of running to 42 ns, and the 6 fC hit fires or not inside it.
+   jitter_6fc, jitter_10fc and jitter_10fc_6pf are unchanged to four digits.
+
+Baseline cases at a coarser step
+   At 30, 40 and 50 ps instead of 20 ps baseline_after_large at tt moved from 3.03 ps to
+   2.49, 2.51 and 2.55 ps, and at ff_1v26_50c from 5.02 ps to 4.58 ps (30 ps) and 4.60 ps
+   (40 ps). The figure is a difference of two arrivals a few picoseconds apart, and the step
+   moves each arrival by about as much, so the baseline transients stay at 20 ps.
+
+Hysteresis bench on a slow triangle
+   The hysteresis bench swept a 2.5 mV/us triangle over +-40 mV at each of the four codes,
+   64 us at a 10 ns step a code, which took 155 to 215 s a run (55,388 ngspice iterations
+   at tt), and the bench runs 40 times in CI. A DC sweep alone reads code 3 about 0.2 mV
+   narrower, because the decision lag at the slow slope is part of the width the bench
+   has always read. The bench now finds both trips of each code with two DC sweeps in 2 mV
+   steps, up from below the triangle and down from above it, and then runs one transient a
+   code in which the triangle moves at 250 mV/us except from 2 mV before each coarse trip to
+   its edge, where it keeps the 2.5 mV/us slope and the 10 ns step. The run pauses at the
+   rising edge, leaves the slow span one step later and stops at the falling edge, and the
+   trips are read at the sources as before. A run takes 16 to 25 s at tt (6,930 iterations)
+   and 17 to 21 s at the other corners. With 1.5 mV of slow slope before the trip, code 1
+   at ss_1v14_m30c read 0.003 mV wide; 2 mV or more removed that. Starting the falling ramp
+   from an operating point at +40 mV instead of from the rising edge read code 3 at
+   ff_1v26_50c 0.04 mV low, because two floating nets of the extracted court_disc
+   (``net_30_03_20_1`` and ``net_30_91_22``) sit at 0 V in an operating point but a few mV
+   away in a transient. A fast slope of 100 mV/us, or a slow span of 3 mV either side of
+   the trip, moved no figure by more than 0.004 mV. Old and new figures (``signoff sim
+   signoff/court.toml hyst``, extracted court_disc, no mismatch), in mV:
+
+   ============  ===============  ===============  ===============  =============  =================
+   corner        code 0           code 1           code 2           code 3         offset
+   ============  ===============  ===============  ===============  =============  =================
+   tt_1v20_27c   0.0708 / 0.0710  0.5938 / 0.5938  0.8929 / 0.8904  6.907 / 6.904  -0.5418 / -0.5419
+   ss_1v14_m30c  0.0890 / 0.0890  0.2010 / 0.2007  0.6987 / 0.6961  5.207 / 5.206  -0.5475 / -0.5475
+   ss_1v14_50c   0.0809 / 0.0809  0.4219 / 0.4215  1.1450 / 1.1413  7.523 / 7.522  -0.2642 / -0.2642
+   ff_1v26_m30c  0.0676 / 0.0677  0.6072 / 0.6098  0.5973 / 0.5962  5.482 / 5.484  -0.7438 / -0.7438
+   ff_1v26_50c   0.0642 / 0.0643  0.7985 / 0.8005  0.8206 / 0.8209  7.522 / 7.523  -0.6409 / -0.6409
+   ============  ===============  ===============  ===============  =============  =================
+
+   Over the 30 mismatch samples at tt, low_mv and offset_abs_mv agreed within 0.0003 mV and
+   high_mv within 0.048 mV. The floating nets also leave about 0.04 mV of step-dependent
+   scatter at code 3 in the old deck and the new one alike; they were not looked into.
 
 Channel model
 -------------

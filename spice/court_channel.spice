@@ -5,7 +5,7 @@
 xbias pb nb ncas vdd vss court_bias
 xinj inj inj_en vinj in vdd vss court_inj
 xpre in sig vmid pb ncas vdd vss court_preamp
-xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd vss court_dac
+xdac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid vdd vss court_dac
 xdisc sig thr hyst0 hyst1 nb out vdd vss court_disc
 
 * bump and input routing

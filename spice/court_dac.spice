@@ -58,8 +58,8 @@ xsel lo t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 out
 * sources mirrored from pb and nb. Mirrored ends carry the bias block's 1/f
 * noise as a relative current noise, which moves the end codes by about
 * 0.15 mV rms at tt. With resistor feeds the step tracks vdd and the noise at
-* thr is close to kT/C. pb and nb are kept in the port list and are unused.
-.subckt court_dac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd vss
+* thr is close to kT/C. The DAC has no bias input.
+.subckt court_dac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid vdd vss
 
 * bit complements
 xi0n d0b d0 vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -2,7 +2,8 @@ import pytest
 
 from benchrun import run_bench
 
-NORMAL = dict(hyst_base="0.3m", hyst_step0="1m", hyst_step1="2m", hyst_offset="0.5m", hyst_polarity=1)
+NORMAL = dict(hyst_base="0.3m", hyst_step0="1m", hyst_step1="2m", hyst_offset="0.5m", hyst_polarity=1,
+              hyst_lag="10p")
 
 
 def sweep(folder, **changes):
@@ -33,6 +34,24 @@ def test_missing_edges_at_top_code_fail_high_row(tmp_path):
     assert run.figures["low_mv"] == pytest.approx(0.3, abs=0.05)
     assert run.figures["high_mv"] == 0
     assert run.fails("high_mv")
+
+
+def test_edges_beyond_slow_spans_fail_every_row(tmp_path):
+    # out follows the decision 2 us late, after the triangle has left the slow span
+    run = sweep(tmp_path, hyst_lag="2u")
+    assert "slow span" in run.log
+    assert run.fails("low_mv") and run.fails("high_mv") and run.fails("offset_abs_mv")
+
+
+@pytest.mark.parametrize("offset", [39.6, -39.6])
+def test_trips_next_to_triangle_ends(tmp_path, offset):
+    # the slow spans of both trips are cut at the end of the triangle
+    run = sweep(tmp_path, hyst_step0="0", hyst_step1="0", hyst_offset=f"{offset}m")
+    figures = run.clean("low_mv", "high_mv", "offset_mv")
+    assert figures["low_mv"] == pytest.approx(0.3, abs=0.05)
+    assert figures["high_mv"] == pytest.approx(0.3, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(offset, abs=0.05)
+    assert run.fails("offset_abs_mv")
 
 
 def test_no_edge_at_all_fails_every_row(tmp_path):

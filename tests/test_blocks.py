@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from court.blocks import Edge, PulseRecord, cut_pulse, delay_edges, edge_delays, stimulus_points
-from court.model import hit_edges
+from court.model import hit_arrival, hit_edges
 from court.ngspice import SpiceError
 
 TIME = np.arange(0, 100e-9, 5e-12)
@@ -122,3 +122,24 @@ def test_hit_edges_refuse_anything_but_one_pulse():
         hit_edges(TIME, np.zeros_like(TIME), 0.6, 3e-9, 10e-15)
     with pytest.raises(SpiceError):
         hit_edges(TIME, out_with((1e-9, 16e-9)), 0.6, 3e-9, 10e-15)
+
+
+# arrival alone, in a run that ends before the pulse does
+
+def test_hit_arrival_gives_toa_from_the_hit_start():
+    out = out_with((5e-9, 200e-9))
+    assert hit_arrival(TIME, out, 0.6, 3e-9, 10e-15) == pytest.approx(2e-9, abs=10e-12)
+    assert hit_arrival(TIME, out_with((4.5e-9, 200e-9)), 0.6, 2e-9, 10e-15) == pytest.approx(2.5e-9, abs=10e-12)
+
+
+def test_hit_arrival_refuses_a_fall_a_second_rise_or_no_rise():
+    with pytest.raises(SpiceError):
+        hit_arrival(TIME, out_with((5e-9, 16e-9)), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_arrival(TIME, out_with((5e-9, 16e-9), (30e-9, 200e-9)), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_arrival(TIME, np.zeros_like(TIME), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_arrival(TIME, out_with((0, 200e-9)), 0.6, 3e-9, 10e-15)
+    with pytest.raises(SpiceError):
+        hit_arrival(TIME, out_with((1e-9, 200e-9)), 0.6, 3e-9, 10e-15)

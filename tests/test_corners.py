@@ -5,7 +5,8 @@ import tempfile
 
 import pytest
 
-from court.corners import collect, config_rows, document, main, parse_log, read_run
+from court.configuration import config_rows
+from court.corners import collect, document, main, parse_log, read_run
 from court.ngspice import project_root
 
 CASES = project_root() / "tests" / "cases" / "crossed"

@@ -1,7 +1,9 @@
 import pytest
 
+from court.configuration import corner_names
 from court.figures import bench_figures, rst_table
-from court.results import CORNERS
+
+CORNERS = corner_names()
 
 
 def write_runs(root, values):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from court import ngspice
-from court.ngspice import SpiceError, check_log, parse_figures, read_table
+from court.ngspice import SpiceError, check_log, parse_figures, print_figures, read_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -14,6 +14,23 @@ def test_figures_from_log():
     assert figures["sigma_mv"] == pytest.approx(0.734)
     assert figures["lsb_mv"] == pytest.approx(1.02e0)
     assert figures["edges"] == 3
+
+
+def test_named_figures_anywhere_on_a_line():
+    text = "-> code0_mv = 0.25, code1_mv = 1.5e+00;\nx.code0_mv = 9\ncode0_mv = .25\n"
+    assert parse_figures(text, ["code1_mv", "code0_mv"]) == {"code1_mv": 1.5, "code0_mv": 0.25}
+    assert parse_figures(text) == {"code0_mv": 0.25}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code1_mv = 1\n", "run.log prints no code0_mv"),
+    ("code0_mv = nan\n", "run.log prints code0_mv = nan, which is not a number"),
+    ("code0_mv = 2\ncode0_mv = 3\n", "run.log prints code0_mv more than once, with different values"),
+    ("code0_mv = 3\ncode0_mv = 2\n", "more than once"),
+])
+def test_named_figure_missing_garbled_or_repeated_fails(text, message):
+    with pytest.raises(SpiceError, match=message):
+        parse_figures(text, ["code0_mv"], source="run.log")
 
 
 def test_error_line_fails():
@@ -70,3 +87,10 @@ def test_missing_channel_model_fails(tmp_path, monkeypatch):
     (init / ".spiceinit").write_text(f"osdi '{tmp_path / 'gone' / 'court_channel.osdi'}'\n")
     with pytest.raises(ngspice.SpiceError):
         ngspice.write_spiceinit(tmp_path, model=True)
+
+
+def test_printed_figures_read_back_as_printed(capsys):
+    print_figures({"jitter_10fc_ps": 21.6963, "edges": 3, "offset_mv": -0.5418})
+    printed = capsys.readouterr().out
+    assert printed.splitlines() == ["jitter_10fc_ps = 21.6963", "edges = 3", "offset_mv = -0.5418"]
+    assert parse_figures(printed) == {"jitter_10fc_ps": 21.6963, "edges": 3.0, "offset_mv": -0.5418}

@@ -14,7 +14,7 @@ rout out vss 1k
 * and dac_error_b (in steps) added from codes dac_code_a and dac_code_b up.
 * The bits are read through comparisons, so the noise of their feed resistors
 * does not reach thr.
-.subckt court_dac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid pb nb vdd vss
+.subckt court_dac d0 d1 d2 d3 d4 d5 d6 d7 thr vmid vdd vss
 bcode code vss v = (v(d0) > {vdd/2}) + 2 * (v(d1) > {vdd/2}) + 4 * (v(d2) > {vdd/2})
 + + 8 * (v(d3) > {vdd/2}) + 16 * (v(d4) > {vdd/2}) + 32 * (v(d5) > {vdd/2})
 + + 64 * (v(d6) > {vdd/2}) + 128 * (v(d7) > {vdd/2})

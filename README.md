@@ -126,7 +126,7 @@ discriminator is drawn by layout/court_disc.py (50.1 x 49.2 um, doc/court_disc_l
 clean in the kit's DRC and matched in LVS by signoff/court_disc.toml, and every bench that
 uses it simulates its extracted netlist (capacitance only). The other four blocks are
 schematics. The benches are in benches/ (ngspice decks) and court/ (the command benches
-`channel`, `timing`, `operating` and `model`, and the measurement and fitting code that they
+`channel`, `timing`, `hits`, `operating` and `model`, and the measurement and fitting code that they
 use). The channel model is model/court_channel.va, and court/walk.py is the TOT walk
 correction. doc/datasheet.rst is the datasheet. doc/design_review.rst holds
 the reviews of the plan and of the changes, doc/design_notes.rst the failures met while
