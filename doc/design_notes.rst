@@ -497,6 +497,58 @@ Hysteresis bench on a slow triangle
    high_mv within 0.048 mV. The floating nets also leave about 0.04 mV of step-dependent
    scatter at code 3 in the old deck and the new one alike; they were not looked into.
 
+DAC sweep in thirds of the supply
+   The DAC bench swept three points a code (766 points), about 50 s a mismatch sample, 30
+   samples a run. Every code change makes one inverter of the DAC cross its switching point,
+   about 13 Newton iterations of the whole schematic however the step is split, so no sweep
+   gets near a third of the old cost. The bench now sweeps two points a code, and above 0 C
+   the changing bit stops at two thirds of its swing on the way. One point a code sent some
+   mismatch samples into gmin stepping. KLU was tried and left out: in five of eight samples
+   it fell into gmin stepping and then left about 100 levels up to 70 uV off (DNL 0.068 to
+   0.123 LSB against 0.015 to 0.025). The sweep now solves to a reltol of 1e-6 instead of
+   1e-5, because at 1e-5 a level could stop up to 8 uV short of its solution depending on
+   the sweep path. That moved the DNL at tt without mismatch from 0.00724 to 0.00258 LSB, at
+   ss_1v14_m30c from 0.00566 to 0.00038 LSB, and in samples 6, 23 and 24 (0.0172 to 0.0151,
+   0.0162 to 0.0138 and 0.0217 to 0.0156 LSB); the old three-point sweep at 1e-6 gives the
+   new values. The worst of the 30 samples stays 0.0245 LSB, and lsb_mv, inl_max_lsb,
+   vmid_mv, offset_128_mv and monotonic are unchanged everywhere. Run side by side on
+   signoff's decks, the 30 samples took 1,062 CPU-seconds instead of 1,461. The dac_noise
+   bench now goes to gmin stepping at once for each operating point, where its plain Newton
+   start failed at every code, which cut its five corners from 143 to 75 CPU-seconds with
+   identical figures. The channel's DC sessions also run on KLU and often start with gmin
+   stepping, so the same fault may touch them. Their trips are read to 0.1 mV and agree
+   with the earlier runs, but that was not looked into further.
+
+CPU budget of the sign-off not met
+   CI on a clean clone of commit 72121cb with an empty HOME took 28 minutes on 8 cores and
+   167.3 CPU-minutes, against aims of 30 minutes and 150 CPU-minutes (65 minutes for the CI
+   run of commit 4c8d461, and 348 CPU-minutes on the loaded machine of the review).
+   signoff/court.toml took 26 minutes (rows 19, planted faults 8) and signoff/court_disc.toml
+   1. The longest run was the hits bench at ss_1v14_50c, 8.3 minutes. Run-minutes by bench:
+   hits 38.5, timing 28.0, dac 22.1, model 19.9 and its fault about as much again,
+   operating 13.7, hyst 12.2, channel 5.6, the other decks 2.5. Every row passed. Against
+   the CI run of commit 4c8d461 every row's figure stayed within 2%, 0.5 ps or 0.02 mV, but
+   model_agreement at ff_1v26_m30c, which went from 8.63 to 8.04 ps through the coarser
+   steps of the model bench's block runs, the model's own step and the comparator fit (8.17
+   ps with the same steps in a run before the trip sweep started from rest), and the
+   smallest DNL of the 30 DAC samples, 0.0140 to 0.0124 LSB, through the tighter tolerance
+   of the DAC sweep.
+
+   Three recorded attempts reached that figure. The first ran the hysteresis sweeps as one
+   sequence, regrouped the benches so that each corner runs the procedure twice, and
+   coarsened the supply, channel and model steps: the channel, timing, hits and model
+   benches at the five corners then took 88 CPU-minutes on this machine. The second started
+   the .noise operating points from nodesets, split the hysteresis sweeps into a coarse and
+   a fine pass, cut the jitter transient at 2 ns after the last hit, narrowed the coarse and
+   code sweeps and dropped the model bench's DAC step session; it took the timing bench at
+   ss_1v14_m30c from 438 to 422 s on the loaded machine and the .noise runs there from 102
+   to about 5 s each. The third added the hysteresis and DAC bench changes and is the CI run
+   above. What is left is mostly simulation that the rows need at their present step: a
+   Newton iteration of the whole channel costs about 10 ms (1,000 PSP devices and 260 rppd
+   units), the baseline transients need their 20 ps step, every cold operating point costs 5
+   to 15 s, and the planted model fault reruns the whole model bench at every corner. The
+   figure stays in signoff/pending.
+
 Channel model
 -------------
 

@@ -206,7 +206,7 @@ at every corner at the operating threshold and hysteresis code.
      - B
      - The load gate's filter capacitor (5 pF, 3,364 um2) goes to vdd, so the load is a
        current source above 180 kHz. Cf went from 6 to 27 fF for the phase margin.
-     - channel: supply_fast_edges, with fC/mV and the excursion printed. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.55 to 0.60 mV of excursion, 0.065 to 0.074 fC/mV.
+     - timing (channel until commit 72121cb): supply_fast_edges, with fC/mV and the excursion printed. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.55 to 0.60 mV of excursion, 0.065 to 0.074 fC/mV.
    * - F2
      - thr followed a supply step through the switch tree, 51 kOhm and 3 pF (0.8 us), sig
        through Rb and Cc (274 ns). A 10 mV step left sig minus thr 2.2 to 5.4 mV off its rest
@@ -215,8 +215,8 @@ at every corner at the operating threshold and hysteresis code.
      - thr is filtered by the same 4.8 MOhm rhigh and 3 pF cap_cmim (2,025 um2) as sig's
        coupling, and ``vmid`` leaves the string through a replica of the tree's switch path,
        so both time constants match at every corner.
-     - channel: supply_slow_edges, supply_slow_excursion; vdd to sig minus thr printed at 1, 10
-       and 100 MHz. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.40 to 0.47 mV from 50 ns on; -56 to -38, -27 to -23 and -8.1 to -6.9 dB at 1, 10 and 100 MHz.
+     - timing (channel until commit 72121cb): supply_slow_edges, supply_slow_excursion; vdd to
+       sig minus thr printed at 1, 10 and 100 MHz. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): no edge, 0.40 to 0.47 mV from 50 ns on; -56 to -38, -27 to -23 and -8.1 to -6.9 dB at 1, 10 and 100 MHz.
    * - F3
      - The coupling undershot by Q times Rf over 274 ns after every hit. A 6 fC hit 50 ns
        after 60 fC came 108 to 112 ps late, and the fourth of four 10 fC hits 25 ns apart
@@ -224,7 +224,7 @@ at every corner at the operating threshold and hysteresis code.
      - B
      - Coupling of about 16 us (4.8 MOhm with the 3 pF Cc). A 2 pF cap_cmim (1,296 um2) on
        ``nb`` stops the comparator's kick on the bias from moving the next hit.
-     - timing: baseline_after_large, baseline_train. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): 2.5 to 5.0 ps after 60 fC, 1.9 to 3.8 ps for the fourth hit.
+     - hits (timing until commit 72121cb): baseline_after_large, baseline_train. Met at every corner (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): 2.5 to 5.0 ps after 60 fC, 1.9 to 3.8 ps for the fourth hit.
    * - F4
      - threshold_five_sigma printed ceil(5 sigma / LSB) LSB / sigma, at least 5 for any sigma.
      - M
@@ -232,3 +232,34 @@ at every corner at the operating threshold and hysteresis code.
        hysteresis codes found again by a current sweep, over the noise of a second .noise run
        there.
      - timing: threshold_five_sigma, and the unit test of the rule. Fixed (CI run of commit 39bda83 on 2026-12-20, extracted discriminator): 5.89 to 6.78 sigma over the corners, 6.6 to 8.5 in five mismatch samples.
+
+Review of the released channel
+------------------------------
+
+The released channel was read as a user would take it into a pixel matrix. One finding
+concerned the sign-off rather than the circuit; the others (the corrected hit time, supply
+ripple, power-up, code changes and the hysteresis codes) are open for later releases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by, status
+   * - G6
+     - The landed CI took 73 minutes on 8 cores, and on a machine loaded 1.5 times the channel
+       and timing benches at ss_1v14_m30c passed signoff's 30-minute time-out. The
+       operating-threshold procedure ran about 25 times per CI, the hysteresis bench's slow
+       triangle 40 times, and the planted model fault reran the whole model bench.
+     - B
+     - The procedure's sweeps run as sequences, its .noise from nodesets; each corner runs it in
+       two benches (timing, hits) instead of four, and the model bench measures its threshold
+       without the trim. The hysteresis bench sweeps slowly only near each trip, and the DAC
+       bench takes two points a code. No row, corner, sample count or limit changed.
+     - CI prints its wall and CPU minutes. CI run of commit 72121cb: 28 minutes on 8 cores
+       (aim 30), longest run 8.3 minutes (aim 10), every row within 2%, 0.5 ps or 0.02 mV of
+       the run of commit 4c8d461 but two (doc/design_notes.rst, Sign-off time). 167.3
+       CPU-minutes against an aim of 150: open, in signoff/pending.

@@ -44,7 +44,7 @@ the comparator's flips do not disturb the bias of the next hit.
 ## Results
 
 The table below is from the whole `signoff run signoff/court.toml` of a CI run (`.ci/run` on a
-clean clone of commit 4c8d461, 2026-12-20), made from that run's folder by `python3 -m
+clean clone of commit 72121cb, 2026-12-20), made from that run's folder by `python3 -m
 court.results build/signoff/court signoff/court.toml ROWS`. The netlist column names what each
 row simulated, read from the run's own cells.spice files: the discriminator from its extracted
 layout (capacitance only) wherever a bench uses it, and the other four blocks as schematics.
@@ -53,40 +53,43 @@ extracted discriminator and compared there with one transistor channel transient
 figures are estimates: the total .noise at the gain-stage output divided by the slew there at
 the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the disc_gain_span
 row runs at 1.14 V and -30 C at every process corner. In that run signoff/court.toml ended
-**SIGNOFF PASS** after 60 minutes, and signoff/court_disc.toml ended **SIGNOFF PASS** after 3. The whole CI took 65 minutes on 8 cores, over the 30 minute aim (see doc/design_notes.rst).
+**SIGNOFF PASS** after 26 minutes and signoff/court_disc.toml **SIGNOFF PASS** after 1. The
+whole CI took 28 minutes on 8 cores and 167.3 CPU-minutes, against aims of 30 minutes and
+150 CPU-minutes (see doc/design_notes.rst, Sign-off time). No single run took more than
+8.3 minutes.
 
-| row | unit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
-|---|---|---|---|---|---|---|---|
-| edges_typical | edge pairs | extracted court_disc | 3 |  |  |  |  |
-| edges_corners | edge pairs | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
-| edges_operating | edge pairs | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
-| power | mW | extracted court_disc | 1.28 |  |  |  |  |
-| jitter_10fc | ps | extracted court_disc | 21.7 | 22.1 | 23.6 | 17.7 | 19.8 |
-| fires_6fc | 0/1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
-| threshold_five_sigma | sigma | extracted court_disc | 6.22 | 6.33 | 5.89 | 6.78 | 6.13 |
-| jitter_6fc | ps | extracted court_disc | 28.4 | 30.6 | 31.9 | 23.5 | 25.2 |
-| jitter_10fc_6pf | ps | extracted court_disc | 32.3 | 35.3 | 37.1 | 26.9 | 28.9 |
-| hyst_low | mV | extracted court_disc | 0.0707 | 0.089 | 0.0809 | 0.0676 | 0.0642 |
-| hyst_high | mV | extracted court_disc | 6.91 | 5.21 | 7.52 | 5.48 | 7.52 |
-| disc_gain_span | ratio | extracted court_disc | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
-| dac_dnl | LSB | schematic | 0.014 to 0.0245 (30 samples) |  |  |  |  |
-| dac_monotonic | 0/1 | schematic | 1 to 1 (30 samples) |  |  |  |  |
-| dac_noise | mV rms | extracted court_disc | 0.0397 | 0.0322 | 0.0383 | 0.0403 | 0.0436 |
-| preamp_stability | deg | extracted court_disc | 76.3 | 74.3 | 77.6 | 73.3 | 76.7 |
-| bias_startup | us | schematic | 0.28 | 0.384 | 0.436 | 0.167 | 0.219 |
-| bias_live_current | uA | schematic | 12.1 | 8.11 | 10.6 | 12.4 | 16 |
-| supply_fast_edges | edges | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
-| supply_slow_edges | edges | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
-| supply_slow_excursion | mV | extracted court_disc | 0.429 | 0.465 | 0.427 | 0.401 | 0.408 |
-| baseline_after_large | ps | extracted court_disc | 3.03 | 2.52 | 2.59 | 3.59 | 5.02 |
-| baseline_train | ps | extracted court_disc | 3.21 | 2.55 | 3.8 | 1.92 | 2.53 |
-| hyst_low_mismatch | mV | extracted court_disc | 0.0693 to 0.0741 (30 samples) |  |  |  |  |
-| hyst_high_mismatch | mV | extracted court_disc | 4.92 to 9.65 (30 samples) |  |  |  |  |
-| offset_in_trim | mV | extracted court_disc | 0.076 to 3.83 (30 samples) |  |  |  |  |
-| fires_6fc_mismatch | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
-| threshold_in_dac | 0/1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
-| walk_residual | ps rms | model, fitted to runs on extracted court_disc | 0.0956 | 0.233 | 0.0776 | 0.186 | 0.0305 |
-| model_agreement | ps | model, fitted to runs on extracted court_disc | 9.53 | 11.7 | 6.34 | 8.63 | 13.7 |
+| row | unit | limit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
+|---|---|---|---|---|---|---|---|---|
+| edges_typical | edge pairs | at least 3, at most 3 | extracted court_disc | 3 |  |  |  |  |
+| edges_corners | edge pairs | at least 3, at most 3 | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
+| edges_operating | edge pairs | at least 3, at most 3 | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
+| power | mW | at most 2 | extracted court_disc | 1.28 |  |  |  |  |
+| jitter_10fc | ps | at most 40 | extracted court_disc | 21.7 | 22.1 | 23.6 | 17.7 | 19.8 |
+| fires_6fc | 0/1 | at least 1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
+| threshold_five_sigma | sigma | at least 5 | extracted court_disc | 6.22 | 6.33 | 5.89 | 6.78 | 6.13 |
+| jitter_6fc | ps | at most 40 (stretch) | extracted court_disc | 28.4 | 30.6 | 31.9 | 23.5 | 25.2 |
+| jitter_10fc_6pf | ps | at most 40 (stretch) | extracted court_disc | 32.3 | 35.3 | 37.1 | 26.9 | 28.9 |
+| hyst_low | mV | at most 0.5 | extracted court_disc | 0.071 | 0.089 | 0.0809 | 0.0677 | 0.0643 |
+| hyst_high | mV | at least 3 | extracted court_disc | 6.9 | 5.21 | 7.52 | 5.48 | 7.52 |
+| disc_gain_span | ratio | at least 0.8 | extracted court_disc | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
+| dac_dnl | LSB | at most 0.5 | schematic | 0.0124 to 0.0245 (30 samples) |  |  |  |  |
+| dac_monotonic | 0/1 | at least 1 | schematic | 1 to 1 (30 samples) |  |  |  |  |
+| dac_noise | mV rms | at most 0.1 | extracted court_disc | 0.0397 | 0.0322 | 0.0383 | 0.0403 | 0.0436 |
+| preamp_stability | deg | at least 60 | extracted court_disc | 76.3 | 74.3 | 77.6 | 73.3 | 76.7 |
+| bias_startup | us | at most 20 | schematic | 0.28 | 0.384 | 0.436 | 0.167 | 0.219 |
+| bias_live_current | uA | at least 5, at most 20 | schematic | 12.1 | 8.11 | 10.6 | 12.4 | 16 |
+| supply_fast_edges | edges | at least 0, at most 0 | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
+| supply_slow_edges | edges | at least 0, at most 0 | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
+| supply_slow_excursion | mV | at most 1 | extracted court_disc | 0.429 | 0.465 | 0.427 | 0.401 | 0.408 |
+| baseline_after_large | ps | at most 10 | extracted court_disc | 3.03 | 2.52 | 2.59 | 3.59 | 5.02 |
+| baseline_train | ps | at most 10 | extracted court_disc | 3.21 | 2.55 | 3.8 | 1.92 | 2.53 |
+| hyst_low_mismatch | mV | at most 0.5 | extracted court_disc | 0.0695 to 0.0744 (30 samples) |  |  |  |  |
+| hyst_high_mismatch | mV | at least 3 | extracted court_disc | 4.92 to 9.68 (30 samples) |  |  |  |  |
+| offset_in_trim | mV | at most 30 | extracted court_disc | 0.076 to 3.83 (30 samples) |  |  |  |  |
+| fires_6fc_mismatch | 0/1 | at least 1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
+| threshold_in_dac | 0/1 | at least 1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
+| walk_residual | ps rms | at most 10 | model, fitted to runs on extracted court_disc | 0.0959 | 0.233 | 0.0781 | 0.188 | 0.0301 |
+| model_agreement | ps | at most 30 | model, fitted to runs on extracted court_disc | 9.46 | 11.9 | 6.41 | 8.04 | 13.3 |
 
 The limits are those of the specification (signoff/court.limits.toml). The rows from
 bias_live_current to threshold_in_dac, together with edges_operating and threshold_five_sigma,
@@ -106,10 +109,12 @@ trim: in the five samples of the operating bench the offset code moved by up to 
 threshold code landed between 129 and 133.
 
 In the same run, the channel model (model/court_channel.va) agreed with the transistor channel's
-TOA at 10 fC (extracted discriminator) within 6.3 to 13.7 ps over the corners, and its TOT was 0.20 to 0.46 ns longer. On the model,
-the TOT walk correction of court/walk.py leaves 0.03 to 0.23 ps rms over 6 to 20 fC. The
-datasheet (doc/datasheet.rst) gives the model's fitted parameters, the long record of
-`make sweep` and the cross-checks on transistors.
+TOA at 10 fC (extracted discriminator) within 6.4 to 13.3 ps over the corners. On the model,
+the TOT walk correction of court/walk.py leaves 0.03 to 0.23 ps rms over 6 to 20 fC. The model's
+TOT was 0.20 to 0.46 ns longer than the transistors' in the CI run of commit 4c8d461, the last
+whose model bench ran the transistor pulse to its end. The datasheet (doc/datasheet.rst) gives
+the model's fitted parameters, the long record of `make sweep` and the cross-checks on
+transistors.
 
 ## Blocks and files
 
