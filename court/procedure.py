@@ -21,7 +21,6 @@ from court.deck import GAIN_OUT_MINUS, GAIN_OUT_PLUS, SIG, THR, Sequence, channe
 from court.noise import integrated_rms
 from court.threshold import hysteresis, operating_hysteresis_code, state_change, threshold_code, trip_point
 
-HYSTERESIS_CODES = (0, 1, 2, 3)
 CENTRE_CODE = 128
 LSB_CODES = (64, 192)
 # the narrow span holds the trip unless the offset is large, and lies on the wide span's grid
@@ -125,8 +124,8 @@ def sweep_commands(name, start, stop, step):
     return f"dc ihyst {start:.6e} {stop:.6e} {step:.6e}\nwrdata {name}.txt v(out) v({SIG}) v({THR})\n"
 
 
-def read_sweep(folder, name, scale="i-sweep"):
-    table = ngspice.read_table(folder / f"{name}.txt", [scale, "v(out)", f"v({SIG})", f"v({THR})"])
+def read_sweep(folder, name):
+    table = ngspice.read_table(folder / f"{name}.txt", ["i-sweep", "v(out)", f"v({SIG})", f"v({THR})"])
     table["input"] = table[f"v({SIG})"] - table[f"v({THR})"]
     return table
 
