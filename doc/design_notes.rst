@@ -510,7 +510,8 @@ DAC sweep in thirds of the supply
    the sweep path. That moved the DNL at tt without mismatch from 0.00724 to 0.00258 LSB, at
    ss_1v14_m30c from 0.00566 to 0.00038 LSB, and in samples 6, 23 and 24 (0.0172 to 0.0151,
    0.0162 to 0.0138 and 0.0217 to 0.0156 LSB); the old three-point sweep at 1e-6 gives the
-   new values. The worst of the 30 samples stays 0.0245 LSB, and lsb_mv, inl_max_lsb,
+   new values. The mean over the 30 samples went from 0.0172 to 0.0166 LSB and the sigma
+   from 0.0023 to 0.0024 LSB. The worst sample stays 0.0245 LSB, and lsb_mv, inl_max_lsb,
    vmid_mv, offset_128_mv and monotonic are unchanged everywhere. Run side by side on
    signoff's decks, the 30 samples took 1,062 CPU-seconds instead of 1,461. The dac_noise
    bench now goes to gmin stepping at once for each operating point, where its plain Newton
@@ -531,8 +532,9 @@ CPU budget of the sign-off not met
    model_agreement at ff_1v26_m30c, which went from 8.63 to 8.04 ps through the coarser
    steps of the model bench's block runs, the model's own step and the comparator fit (8.17
    ps with the same steps in a run before the trip sweep started from rest), and the
-   smallest DNL of the 30 DAC samples, 0.0140 to 0.0124 LSB, through the tighter tolerance
-   of the DAC sweep.
+   smallest DNL of the 30 DAC samples, 0.0140 to 0.0124 LSB (mean 0.0172 to 0.0166 LSB),
+   through the tighter tolerance of the DAC sweep. The hysteresis samples kept their mean and
+   spread (offset -0.81 mV mean, 1.64 mV sigma; high_mv sigma 1.23 mV).
 
    Three recorded attempts reached that figure. The first ran the hysteresis sweeps as one
    sequence, regrouped the benches so that each corner runs the procedure twice, and
