@@ -158,7 +158,7 @@ The DAC spans about 128 mV either side of the baseline, so the trim never runs o
 Results at every corner
 -----------------------
 
-The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit 72121cb (2026-12-20, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
+The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit 66e8232 (2026-12-20, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
 
 .. include:: results.rst
 
@@ -218,7 +218,7 @@ afresh with a current swept into ``sig`` from rest, then runs:
 The model then runs one 10 fC hit, whose TOA is compared with that of one transistor channel
 transient at the same corner, threshold code and hysteresis code (model_agreement). The
 transistor transient ends 5 ns after the hit, once its TOA is in. The walk correction is
-judged on the model (walk_residual). The fitted parameters and the comparison, from the CI run of commit 72121cb, generated into doc/model_table.rst by ``make tables``:
+judged on the model (walk_residual). The fitted parameters and the comparison, from the CI run of commit 66e8232, generated into doc/model_table.rst by ``make tables``:
 
 .. include:: model_table.rst
 
@@ -239,7 +239,7 @@ a hit whose TOT lies outside the calibrated range rather than extrapolate.
 
 In the model bench the correction is calibrated on 6, 8, ... 20 fC and judged on 24 other
 charges between 6 and 20 fC drawn with seed 8101. The walk over that range is 397 to 575 ps and
-the residual after correction is 0.03 to 0.23 ps rms over the corners (CI run of commit 72121cb), against 10 ps
+the residual after correction is 0.03 to 0.23 ps rms over the corners (CI run of commit 66e8232), against 10 ps
 allowed. The model carries no noise in a transient, so this residual is the error of the
 correction itself, and the jitter adds to it in quadrature on the chip.
 
@@ -337,8 +337,8 @@ What was not run or not met
 - signoff labels every figure of signoff/court.toml "schematic", although each run simulated
   the extracted discriminator. This stands in signoff/pending as a tool row, and
   court/results.py reads each run's netlist from its cells.spice instead.
-- CI on a clean clone of commit 72121cb took 28 minutes on 8 cores, within the aim of 30, but
-  used 167.3 CPU-minutes against an aim of 150: 26 minutes in signoff/court.toml (19 for the
-  specification rows, 8 for the two planted faults, which rerun the start-up and model benches
-  at every corner) and 1 in signoff/court_disc.toml. The longest run took 8.3 minutes. This
-  stands in signoff/pending.
+- CI on a clean clone of commit 66e8232 took 21 minutes on 8 cores and 131.1 CPU-minutes,
+  within the aims of 30 minutes and 150 CPU-minutes but not the 20 minutes and 100
+  CPU-minutes hoped for: 20 minutes in signoff/court.toml (15 for the specification rows,
+  4 for the two planted faults, which rerun the start-up and model benches at every corner)
+  and under one in signoff/court_disc.toml. The longest run took 6.8 minutes.

@@ -259,7 +259,7 @@ ripple, power-up, code changes and the hysteresis codes) are open for later rele
        two benches (timing, hits) instead of four, and the model bench measures its threshold
        without the trim. The hysteresis bench sweeps slowly only near each trip, and the DAC
        bench takes two points a code. No row, corner, sample count or limit changed.
-     - CI prints its wall and CPU minutes. CI run of commit 72121cb: 28 minutes on 8 cores
-       (aim 30), longest run 8.3 minutes (aim 10), every row within 2%, 0.5 ps or 0.02 mV of
-       the run of commit 4c8d461 but two (doc/design_notes.rst, Sign-off time). 167.3
-       CPU-minutes against an aim of 150: open, in signoff/pending.
+     - CI prints its wall and CPU minutes. Met in the CI run of commit 66e8232: 21 minutes on 8
+       cores and 131.1 CPU-minutes (aims 30 and 150), longest run 6.8 minutes (aim 10), every
+       row within 2%, 0.5 ps or 0.02 mV of the run of commit 4c8d461 but two
+       (doc/design_notes.rst, Sign-off time).

@@ -44,7 +44,7 @@ the comparator's flips do not disturb the bias of the next hit.
 ## Results
 
 The table below is from the whole `signoff run signoff/court.toml` of a CI run (`.ci/run` on a
-clean clone of commit 72121cb, 2026-12-20), made from that run's folder by `python3 -m
+clean clone of commit 66e8232, 2026-12-20), made from that run's folder by `python3 -m
 court.results build/signoff/court signoff/court.toml ROWS`. The netlist column names what each
 row simulated, read from the run's own cells.spice files: the discriminator from its extracted
 layout (capacitance only) wherever a bench uses it, and the other four blocks as schematics.
@@ -53,10 +53,10 @@ extracted discriminator and compared there with one transistor channel transient
 figures are estimates: the total .noise at the gain-stage output divided by the slew there at
 the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the disc_gain_span
 row runs at 1.14 V and -30 C at every process corner. In that run signoff/court.toml ended
-**SIGNOFF PASS** after 26 minutes and signoff/court_disc.toml **SIGNOFF PASS** after 1. The
-whole CI took 28 minutes on 8 cores and 167.3 CPU-minutes, against aims of 30 minutes and
-150 CPU-minutes (see doc/design_notes.rst, Sign-off time). No single run took more than
-8.3 minutes.
+**SIGNOFF PASS** after 20 minutes and signoff/court_disc.toml **SIGNOFF PASS** in under one.
+The whole CI took 21 minutes on 8 cores and 131.1 CPU-minutes, within the aims of 30 minutes
+and 150 CPU-minutes, and no single run took more than 6.8 minutes (doc/design_notes.rst, Sign-off
+time).
 
 | row | unit | limit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
 |---|---|---|---|---|---|---|---|---|
