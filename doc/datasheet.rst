@@ -222,8 +222,8 @@ judged on the model (walk_residual). The fitted parameters and the comparison, f
 
 .. include:: model_table.rst
 
-The model's TOA at 10 fC differs from the transistor channel's by 6.4 to 13.3 ps over the
-corners. Its TOT differed by 199 to 459 ps (model minus transistors) in the CI run of commit
+The model's TOA at 10 fC differs from the transistor channel's (extracted discriminator) by
+6.4 to 13.3 ps over the corners in the CI run of commit 66e8232. Its TOT differed by 199 to 459 ps (model minus transistors) in the CI run of commit
 4c8d461, the last whose model bench ran the transistor pulse to its end. Both fits weigh the
 rising edge over the tail: the preamplifier's first 3 ns count four times, and the falling
 delays of the discriminator count 0.3 times. The TOA is the timing figure, and the TOT only needs
