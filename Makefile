@@ -6,7 +6,7 @@ CORNER ?= tt_1v20_27c
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test pytest layout layout-png model signoff crossed sweep plots tables clean
+.PHONY: sim test pytest layout layout-png model signoff crossed sweep jitter noise plots tables clean
 
 # Every configuration extracts court_disc from its GDS and court.toml loads the channel
 # model, so each target that simulates builds both first.
@@ -17,12 +17,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The script takes a few seconds, so it always runs: a planted fault patches it in a copy of the project.
+# The kit's PCell library writes a module of fixed name into the temporary folder and deletes it after
+# loading, so every build gets its own TMPDIR to keep two builds at once from breaking each other.
 layout:
-	$(KLAYOUT_PYTHON) layout/court_disc.py build/gds/court_disc.gds
+	@tmp=$$(mktemp -d); \
+	echo "TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/court_disc.py build/gds/court_disc.gds"; \
+	TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/court_disc.py build/gds/court_disc.gds; status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 # doc/court_disc_layout.png is generated from the GDS by layout/png.py
 layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=build/gds/court_disc.gds -rd png=doc/court_disc_layout.png
+	@tmp=$$(mktemp -d); \
+	echo "TMPDIR=$$tmp klayout -zz -r layout/png.py -rd gds=build/gds/court_disc.gds -rd png=doc/court_disc_layout.png"; \
+	TMPDIR=$$tmp klayout -zz -r layout/png.py -rd gds=build/gds/court_disc.gds -rd png=doc/court_disc_layout.png; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # channel model, loaded by [spice] osdi in signoff/court.toml
 model: build/model/court_channel.osdi
@@ -79,27 +87,76 @@ sweep: layout model
 	  > $(SWEEP_DIR)/sweep.log 2>&1; status=$$?; cat $(SWEEP_DIR)/sweep.log; \
 	  cp $(SWEEP_DIR)/run/spec/sweep/$(SWEEP_CORNER)/*.csv $(SWEEP_DIR)/ 2>/dev/null; exit $$status
 
-# Datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run and
-# the sweep records. Nothing is simulated here.
+# Raw and corrected jitter against charge at two corners side by side, outside sign-off. The
+# two runs share lock files in build/jitter/slots, which hold them to three ngspice processes together.
+JITTER_CORNERS := tt_1v20_27c ss_1v14_50c
+JITTER_DIR := build/jitter
+
+jitter: layout model
+	rm -rf $(JITTER_DIR)
+	mkdir -p $(JITTER_DIR)/slots
+	{ echo "date $$(date -u +%Y-%m-%d)"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
+	  echo "corners $(JITTER_CORNERS)"; \
+	} > $(JITTER_DIR)/run.txt
+	for corner in $(JITTER_CORNERS); do echo $$corner; done | \
+	  JITTER_SLOTS=$(abspath $(JITTER_DIR)/slots) xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
+	    signoff sim records/jitter.toml jitter --corner $$0 --samples 0 -j 1 --out $(JITTER_DIR)/$$0 \
+	      > $(JITTER_DIR)/$$0.log 2>&1; status=$$?; \
+	    echo "$$0: $$(( $$(date +%s) - start )) s, exit $$status" | tee -a $(JITTER_DIR)/run.txt; exit $$status'; status=$$?; \
+	  for corner in $(JITTER_CORNERS); do \
+	    cat $(JITTER_DIR)/$$corner.log; cat $(JITTER_DIR)/$$corner/spec/jitter/$$corner/command.log 2>/dev/null; \
+	  done; exit $$status
+
+# Seeded noise transient at two corners side by side, outside sign-off. The two runs share
+# lock files in build/noise/slots, which hold them to three ngspice processes together.
+NOISE_CORNERS := tt_1v20_27c ss_1v14_50c
+NOISE_DIR := build/noise
+
+noise: layout model
+	rm -rf $(NOISE_DIR)
+	mkdir -p $(NOISE_DIR)/slots
+	{ echo "date $$(date -u +%Y-%m-%d)"; \
+	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
+	  echo "corners $(NOISE_CORNERS)"; \
+	} > $(NOISE_DIR)/run.txt
+	for corner in $(NOISE_CORNERS); do echo $$corner; done | \
+	  NOISE_SLOTS=$(abspath $(NOISE_DIR)/slots) xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
+	    signoff sim records/noise.toml noise --corner $$0 --samples 0 -j 1 --out $(NOISE_DIR)/$$0 \
+	      > $(NOISE_DIR)/$$0.log 2>&1; status=$$?; \
+	    echo "$$0: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status'; status=$$?; \
+	  for corner in $(NOISE_CORNERS); do \
+	    cat $(NOISE_DIR)/$$corner.log; cat $(NOISE_DIR)/$$corner/spec/noise/$$corner/command.log 2>/dev/null; \
+	  done; exit $$status
+
+# Datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run, the
+# sweep records and the jitter record. Nothing is simulated here.
 PLOT_RUN ?= build/signoff/court/spec
 PLOT_SWEEP ?= build/sweep
+JITTER_RUN ?= build/jitter
 
 plots:
-	$(PYTHON) -m court.plots --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --output doc/plots
+	$(PYTHON) -m court.plots --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --jitter-run $(JITTER_RUN) --output doc/plots
 
 # Datasheet tables, generated from the last sign-off run and the sweep records
 TABLE_RUN ?= build/signoff/court
 RESULT_ROWS := edges_typical edges_corners edges_operating power jitter_10fc fires_6fc threshold_five_sigma \
   jitter_6fc jitter_10fc_6pf hyst_low hyst_high disc_gain_span dac_dnl dac_monotonic dac_noise preamp_stability \
   bias_startup bias_live_current supply_fast_edges supply_slow_edges supply_slow_excursion baseline_after_large \
-  baseline_train hyst_low_mismatch hyst_high_mismatch offset_in_trim fires_6fc_mismatch threshold_in_dac \
+  baseline_train corrected_jitter_10fc corrected_drift_vdd corrected_drift_temp hyst_rising operating_codes_model \
+  hyst_low_mismatch hyst_high_mismatch offset_in_trim fires_6fc_mismatch threshold_in_dac \
   walk_residual model_agreement
 MODEL_FIGURES := threshold_code hyst_code threshold_above_rest_mv disc_hysteresis_mv fit_rf_kohm fit_cf_ff \
-  fit_cin_pf fit_a0 fit_tau_ns fit_vclip_mv fit_preamp_rms_pct fit_gain fit_gain_pole_mhz fit_gain_limit_mv \
+  fit_cin_pf fit_a0 fit_tau_ns fit_vclip_mv fit_preamp_rms_pct fit_gain fit_gain_pole_mhz fit_gain_pole2_mhz fit_gain_limit_mv \
   fit_gain_en_nv fit_preamp_en_nv fit_beta fit_kc_per_v fit_tauc_rise_ps fit_tauc_fall_ps fit_trise_ps \
   fit_tfall_ps fit_delay_rms_ps toa_10fc_channel_ns model_toa_10fc_ns toa_error_ps \
   model_tot_10fc_ns model_toa_6fc_ns model_toa_20fc_ns model_tot_6fc_ns model_tot_20fc_ns \
   walk_span_ps walk_residual_ps
+CORRECTED_FIGURES := hyst_code threshold_code sigma_mv threshold_sigmas release_sigmas sr_10fc_ps sf_10fc_ps \
+  walk_slope_10fc corrected_jitter_10fc_ps sr_6fc_ps sf_6fc_ps walk_slope_6fc corrected_jitter_6fc_ps walk_6_20fc_ps \
+  tot_10fc_ns codes_match
+DRIFT_FIGURES := drift_walk_slope toa_per_mv_ps tot_per_mv_ps corrected_per_mv_ps toa_per_k_ps tot_per_k_ps \
+  corrected_per_k_ps
 SWEEP_FIGURES := model_lowest_firing_fc noise_3pf_mv noise_6pf_mv model_walk_residual_ps \
   transistor_walk_residual_ps transistor_walk_span_ps sensor_toa_10fc_ns injection_toa_ns \
   injection_minus_sensor_toa_ps sensor_tot_10fc_ns injection_tot_ns injection_minus_sensor_tot_ps \
@@ -110,6 +167,10 @@ tables:
 	  $(PYTHON) -m court.results $(TABLE_RUN) signoff/court.toml $(RESULT_ROWS) --rst; } > doc/results.rst
 	{ echo ".. Generated by python3 -m court.figures from $(TABLE_RUN); do not edit."; echo; \
 	  $(PYTHON) -m court.figures $(TABLE_RUN) model $(MODEL_FIGURES); } > doc/model_table.rst
+	{ echo ".. Generated by python3 -m court.figures from $(TABLE_RUN); do not edit."; echo; \
+	  $(PYTHON) -m court.figures $(TABLE_RUN) timing $(CORRECTED_FIGURES); } > doc/corrected_table.rst
+	{ echo ".. Generated by python3 -m court.figures from $(TABLE_RUN); do not edit."; echo; \
+	  $(PYTHON) -m court.figures $(TABLE_RUN) supply $(DRIFT_FIGURES); } > doc/drift_table.rst
 	{ echo ".. Generated by python3 -m court.figures from $(SWEEP_DIR)/run; do not edit."; echo; \
 	  $(PYTHON) -m court.figures $(SWEEP_DIR)/run sweep $(SWEEP_FIGURES) --corners $(SWEEP_CORNER); } \
 	  > doc/sweep_table.rst

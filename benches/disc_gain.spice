@@ -30,7 +30,7 @@ foreach step -1 0 1
   alter vthr dc=$level
   alter vsig dc=$level
   ac dec 20 100k 10G
-  let gain = vm(xdut.gp, xdut.gn)
+  let gain = vm(xdut.g2p, xdut.g2n)
   meas ac gain_at_1m find gain at=1meg
   set gains = ( $gains "$&gain_at_1m" )
 
@@ -65,7 +65,7 @@ let level = supply * 2 / 3
 set level = "$&level"
 alter vthr dc=$level
 alter vsig dc=$level
-noise v(xdut.gp, xdut.gn) vsig dec 20 1k 10G
+noise v(xdut.g2p, xdut.g2n) vsig dec 20 1k 10G
 let noise_in_mv = onoise_total / $gain_mid * 1e3
 print noise_in_mv
 .endc

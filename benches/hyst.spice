@@ -52,7 +52,7 @@ cload out 0 20f
 
 .control
 set num_threads=1
-save v(sig_level) v(thr_level) v(out) v(xdut.gtail) v(xdut.ctail) v(xdut.gn) v(xdut.gp)
+save v(sig_level) v(thr_level) v(out) v(xdut.gtail) v(xdut.g2tail) v(xdut.ctail) v(xdut.gn) v(xdut.gp)
 let supply = @vdd[dc]
 let half = supply / 2
 set half = "$&half"
@@ -61,9 +61,10 @@ set high = "$&supply"
 * tail headroom, with the triangle at its lowest point
 op
 let gain_tail_vds = v(xdut.gtail)
+let second_tail_vds = v(xdut.g2tail)
 let comp_tail_vds = v(xdut.ctail)
 let gain_out_cm = (v(xdut.gn) + v(xdut.gp)) / 2
-print gain_tail_vds comp_tail_vds gain_out_cm
+print gain_tail_vds second_tail_vds comp_tail_vds gain_out_cm
 
 set widths = ( )
 set centres = ( )
@@ -207,6 +208,21 @@ let code3_mv = $widths[4]
 let low_mv = code0_mv
 let high_mv = code3_mv * (code3_mv lt 100)
 print code0_mv code1_mv code2_mv code3_mv low_mv high_mv
+
+* each code step, its smallest, and 1 when every step rises by 0.15 mV and no code is missing
+let step1_mv = code1_mv - code0_mv
+let step2_mv = code2_mv - code1_mv
+let step3_mv = code3_mv - code2_mv
+let min_step_mv = step1_mv
+if step2_mv lt min_step_mv
+  let min_step_mv = step2_mv
+end
+if step3_mv lt min_step_mv
+  let min_step_mv = step3_mv
+end
+let complete = (code0_mv lt 100) * (code1_mv lt 100) * (code2_mv lt 100) * (code3_mv lt 100)
+let hyst_rising = (min_step_mv ge 0.15) * complete
+print step1_mv step2_mv step3_mv min_step_mv hyst_rising
 
 * offset before trim, sig minus thr at the centre of the code 0 trips
 let offset_mv = $centres[1]

@@ -9,7 +9,7 @@ from court.measure import arrival
 
 # Each figure is a difference of two arrivals at the same step, and 10, 20 and 40 ps steps
 # moved no arrival by more than 1.3 ps, so 20 ps serves and halves the run.
-MAX_STEP = 20e-12
+MAX_STEP = 40e-12
 ARRIVAL_WINDOW = 6e-9
 
 

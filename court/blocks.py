@@ -35,6 +35,9 @@ DC_STEP = 0.05e-3
 TRANSFER_SPAN = 150e-3
 TRANSFER_STEP = 1e-3
 NOISE_BELOW_TRIP = 3e-3
+# last linear stage before the comparator
+GAIN_PLUS = "xdisc.g2p"
+GAIN_MINUS = "xdisc.g2n"
 
 
 def reference_level(vdd):
@@ -169,14 +172,14 @@ def disc_statics(corner, folder, hyst_code):
     level = corner.vdd / 2
     low, high = vmid - DC_SPAN, vmid + DC_SPAN
     body = f"""
-save v(out) v(sig) v(thr) v(xdisc.gp) v(xdisc.gn)
+save v(out) v(sig) v(thr) v({GAIN_PLUS}) v({GAIN_MINUS})
 dc vsig {low:.6f} {high:.6f} {DC_STEP:g}
 wrdata disc_up.txt v(out) v(sig) v(thr)
 dc vsig {high:.6f} {low:.6f} {-DC_STEP:g}
 wrdata disc_down.txt v(out) v(sig) v(thr)
 {hyst_commands(0, corner.vdd)}
 dc vsig {vmid - TRANSFER_SPAN:.6f} {vmid + TRANSFER_SPAN:.6f} {TRANSFER_STEP:g}
-let gainout = v(xdisc.gp) - v(xdisc.gn)
+let gainout = v({GAIN_PLUS}) - v({GAIN_MINUS})
 let input = v(sig) - v(thr)
 wrdata disc_transfer.txt input gainout
 echo "statics_done = 1"
@@ -195,11 +198,11 @@ echo "statics_done = 1"
     low_f, high_f = NOISE_BAND
     body = f"""
 ac dec 20 1meg 20g
-let response = v(xdisc.gp) - v(xdisc.gn)
+let response = v({GAIN_PLUS}) - v({GAIN_MINUS})
 let response_real = real(response)
 let response_imag = imag(response)
 wrdata disc_ac.txt response_real response_imag
-noise v(xdisc.gp, xdisc.gn) vsig dec 50 {low_f:g} {high_f:g}
+noise v({GAIN_PLUS}, {GAIN_MINUS}) vsig dec 50 {low_f:g} {high_f:g}
 setplot noise1
 wrdata disc_noise.txt onoise_spectrum
 echo "smallsignal_done = 1"

@@ -5,8 +5,8 @@ import pathlib
 
 from court.ngspice import SpiceError, project_root
 
-GAIN_OUT_PLUS = "xchan.xdisc.gp"
-GAIN_OUT_MINUS = "xchan.xdisc.gn"
+GAIN_OUT_PLUS = "xchan.xdisc.g2p"
+GAIN_OUT_MINUS = "xchan.xdisc.g2n"
 SIG = "xchan.sig"
 THR = "xchan.thr"
 # DC returns of sig and thr, beside their coupling and filter resistors

@@ -28,6 +28,8 @@ COMPARATOR_EVALUATIONS = 40
 FALL_WEIGHT = 0.3
 # time allowed after the last trip crossing for the buffer to follow
 COMPARATOR_ALLOWANCE = 12e-9
+# the gain-stage poles are fitted down to this fraction of the gain
+FIT_DEPTH = 0.3
 
 
 class FitError(ValueError):
@@ -182,46 +184,56 @@ def fit_preamp(pulses, clip_charge=50e-15, step=PREAMP_GRID, start=PREAMP_START)
 class GainStage:
     gain: float
     pole_hz: float
+    second_pole_hz: float
     limit_v: float
     noise_v: float
 
     @property
     def input_noise(self):
-        """White input noise density that gives the measured total through one pole."""
-        return self.noise_v / (self.gain * math.sqrt(math.pi / 2 * self.pole_hz))
+        """White input noise density that gives the measured total through both poles."""
+        bandwidth = math.pi / 2 * self.pole_hz * self.second_pole_hz / (self.pole_hz + self.second_pole_hz)
+        return self.noise_v / (self.gain * math.sqrt(bandwidth))
+
+    def response(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return self.gain / ((1 + 1j * frequency / self.pole_hz) * (1 + 1j * frequency / self.second_pole_hz))
 
 
 def fit_gain_stage(frequency, real, imag, transfer_input, transfer_output, noise_v):
-    """Gain and pole from the .ac run, limit from the DC transfer, noise density from .noise.
+    """Gain and two poles from the .ac run, limit from the DC transfer, noise density from .noise.
 
-    The pole is fitted to the complex response up to the 3 dB point, not read off the
-    magnitude alone, so that it also carries the stage's phase lag. A hit crosses the
-    threshold on its rising edge, where that lag sets the timing.
+    The poles are fitted to the complex response down to FIT_DEPTH of the gain, so that
+    they carry the phase lag of both stages where a hit's rising edge crosses the trip.
+    The lower pole comes first.
     """
     _finite("the gain-stage response", frequency, real, imag)
     _finite("the gain-stage transfer", transfer_input, transfer_output)
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if frequency.size != response.size:
+        raise FitError("the gain-stage response and its frequencies differ in length")
     gain = float(abs(response[0]))
     if not gain > 1:
         raise FitError(f"gain-stage gain {gain:g} at {frequency[0]:g} Hz is not an amplifier's")
     magnitude = np.abs(response)
-    below = np.nonzero(magnitude < gain / math.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise FitError("the gain-stage response has no 3 dB point inside the run")
-    band = slice(0, below[0] + 1)
+    corner = np.nonzero(magnitude < gain / math.sqrt(2))[0]
+    depth = np.nonzero(magnitude < gain * FIT_DEPTH)[0]
+    if corner.size == 0 or corner[0] == 0 or depth.size == 0:
+        raise FitError(f"the gain-stage response does not fall to {FIT_DEPTH:g} of its gain inside the run")
+    band = slice(0, depth[0] + 1)
     # stage outputs rise with sig, so the response starts near zero phase
     if not response[0].real > 0:
         raise FitError("the gain-stage response is inverted")
 
     def residuals(vector):
-        modelled = vector[0] / (1 + 1j * frequency[band] / math.exp(vector[1]))
-        error = (modelled - response[band]) / gain
+        stage = GainStage(vector[0], math.exp(vector[1]), math.exp(vector[2]), 1.0, 1.0)
+        error = (stage.response(frequency[band]) - response[band]) / gain
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residuals, [gain, math.log(frequency[below[0]])])
+    knee = float(frequency[corner[0]])
+    result = least_squares(residuals, [gain, math.log(knee), math.log(3 * knee)])
     gain = float(result.x[0])
-    pole = float(math.exp(result.x[1]))
+    pole, second = sorted(math.exp(value) for value in result.x[1:])
 
     x = np.asarray(transfer_input, dtype=float)
     y = np.asarray(transfer_output, dtype=float)
@@ -237,7 +249,7 @@ def fit_gain_stage(frequency, real, imag, transfer_input, transfer_output, noise
     limit = abs(float(result.x[0]))
     if not np.isfinite(noise_v) or noise_v <= 0:
         raise FitError(f"gain-stage noise {noise_v!r} is not a noise total")
-    return GainStage(gain=gain, pole_hz=pole, limit_v=limit, noise_v=float(noise_v))
+    return GainStage(gain=gain, pole_hz=pole, second_pole_hz=second, limit_v=limit, noise_v=float(noise_v))
 
 
 # comparator and buffer
@@ -282,25 +294,28 @@ def comparator_delays(stage, comparator, edges, step=COMPARATOR_STEP, allowance=
     span = float(np.max(moments)) + allowance
     half = np.arange(int(np.ceil(span / step)) * 2 + 3) * step / 2
     limit, gain_v = stage.limit_v, stage.gain
-    drive = np.array([limit * np.tanh(gain_v * edge.value(half) / limit) for edge in edges])
+    drive = np.array([edge.value(half) for edge in edges])
     omega = 2 * math.pi * stage.pole_hz
+    second = 2 * math.pi * stage.second_pole_hz
     kc, beta = comparator.kc, comparator.beta
 
-    def slope(index, gain, comp, buffer):
-        dgain = omega * (drive[:, index] - gain)
+    def slope(index, mid, gain, comp, buffer):
+        dmid = omega * (drive[:, index] - mid)
+        dgain = second * (limit * np.tanh(gain_v * mid / limit) - gain)
         target = np.tanh(kc * gain + beta * comp)
         dcomp = (target - comp) / np.where(target > comp, comparator.tauc_rise, comparator.tauc_fall)
         tbuffer = np.where(comp > buffer, comparator.trise, comparator.tfall)
-        return dgain, dcomp, (comp - buffer) / tbuffer
+        return dmid, dgain, dcomp, (comp - buffer) / tbuffer
 
     # rest before each edge, on the branch that the input left it in
-    gain = drive[:, 0].copy()
+    mid = drive[:, 0].copy()
+    gain = limit * np.tanh(gain_v * mid / limit)
     comp = np.array([1.0 if edge.starts_high else -1.0 for edge in edges])
     for _ in range(200):
         comp = np.tanh(kc * gain + beta * comp)
     buffer = comp.copy()
     found = np.full(len(edges), np.nan)
-    state = (gain, comp, buffer)
+    state = (mid, gain, comp, buffer)
     for count in range(half.size // 2 - 1):
         time = count * step
         k1 = slope(2 * count, *state)
@@ -308,7 +323,7 @@ def comparator_delays(stage, comparator, edges, step=COMPARATOR_STEP, allowance=
         k3 = slope(2 * count + 1, *(x + step / 2 * k for x, k in zip(state, k2)))
         k4 = slope(2 * count + 2, *(x + step * k for x, k in zip(state, k3)))
         new = tuple(x + step / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4))
-        old_buffer, new_buffer = state[2], new[2]
+        old_buffer, new_buffer = state[3], new[3]
         crossed = np.isnan(found) & (time + step > moments) & np.where(
             rising, (old_buffer <= 0) & (new_buffer > 0), (old_buffer >= 0) & (new_buffer < 0))
         if np.any(crossed):

@@ -13,17 +13,15 @@ from dataclasses import dataclass
 import numpy as np
 
 from court import blocks, fitting, ngspice, procedure, walk
+from court.codes import operating_codes
 from court.deck import DC_AID_OHM, Corner, control, header
 from court.edges import crossings
 from court.margin import margin_at
 from court.noise import integrated_rms
 
 # The agreement needs the model and the transistors at one threshold, not the trim search
-# that finds the operating one, so the bench takes the operating point that the timing
-# bench finds at every corner (threshold code 131, hysteresis code 2) and measures the
-# trip there afresh.
-THRESHOLD_CODE = 131
-HYST_CODE = 2
+# that finds the operating one, so the bench takes the operating codes of the corner's
+# table (court.codes) and measures the trip there afresh.
 HIT_START = 3e-9
 AGREEMENT_CHARGE = 10e-15
 # the transistor transient ends once the TOA is in
@@ -59,7 +57,8 @@ def model_cards(parameters):
         f".model court_cpl court_coupling_model cc={fitting.COUPLING_F:g} rb={fitting.BIAS_OHM:g}",
         f".model court_thr court_threshold_model vthr={parameters.threshold_v:.6f}",
         f".model court_gain court_gain_model cin={fitting.SIG_LOAD_F:g} again={stage.gain:.6g}"
-        f" fgain={stage.pole_hz:.6g} vlimit={stage.limit_v:.6g} en={stage.input_noise:.6g}",
+        f" fgain={stage.pole_hz:.6g} fgain2={stage.second_pole_hz:.6g} vlimit={stage.limit_v:.6g}"
+        f" en={stage.input_noise:.6g}",
         f".model court_cmp court_comparator_model kc={comparator.kc:.6g} beta={comparator.beta:.6g}"
         f" tauc_rise={comparator.tauc_rise:.6g} tauc_fall={comparator.tauc_fall:.6g}"
         f" trise={comparator.trise:.6g} tfall={comparator.tfall:.6g}"
@@ -211,7 +210,7 @@ class FittedChannel:
     comparator_rms: float
 
 
-def fit_channel(corner, folder, threshold_code=THRESHOLD_CODE, hyst_code=HYST_CODE):
+def fit_channel(corner, folder, threshold_code, hyst_code):
     """Trip and noise at one threshold on transistors, the block runs at its hysteresis code, and the fits."""
     # The sweep's step and end need sig - thr per ampere and the DAC step only roughly, so
     # they take the design's values: the DC aid beside Rb, and vdd/1200.
@@ -264,6 +263,7 @@ def fitted_figures(fitted):
         "fit_clip_rms_pct": fitted.clip_rms * 100,
         "fit_gain": stage.gain,
         "fit_gain_pole_mhz": stage.pole_hz * 1e-6,
+        "fit_gain_pole2_mhz": stage.second_pole_hz * 1e-6,
         "fit_gain_limit_mv": stage.limit_v * 1e3,
         "fit_gain_noise_mv": stage.noise_v * 1e3,
         "fit_gain_en_nv": stage.input_noise * 1e9,
@@ -285,7 +285,7 @@ def fitted_figures(fitted):
 def main():
     corner = Corner()
     folder = corner.folder
-    fitted = fit_channel(corner, folder)
+    fitted = fit_channel(corner, folder, *operating_codes(corner.name))
     parameters = fitted.parameters
 
     # transistor channel at 10 fC, at the same threshold and hysteresis code

@@ -34,6 +34,8 @@ SUPPLY_FREQUENCIES = (1, 10, 100)
 HYST_CODES = 4
 TOA_TOT_RANGE = (6.0, 60.0)
 TOA_TOT_SENSOR_PF = 3.0
+JITTER_CORNERS = ("tt_1v20_27c", "ss_1v14_50c")
+JITTER_COLUMNS = ("charge_fc", "toa_ns", "tot_ns", "raw_ps", "release_ps", "f_prime", "corrected_ps")
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<index>\d+)$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 CORNER_STYLES = {
@@ -268,6 +270,29 @@ def read_walk(path):
     return rows
 
 
+def read_jitter_estimate(path):
+    """Raw and corrected jitter by charge from a jitter record; a charge without a pulse has blanks."""
+    rows = read_records(path, JITTER_COLUMNS, optional=JITTER_COLUMNS[1:])
+    charges = [row["charge_fc"] for row in rows]
+    if any(high <= low for low, high in zip(charges, charges[1:])):
+        raise PlotError(f"{path} does not list its charges in rising order")
+    for row in rows:
+        values = [row[column] for column in JITTER_COLUMNS[1:]]
+        blank = [math.isnan(value) for value in values]
+        if any(blank) and not all(blank):
+            raise PlotError(f"{path} line {row['line']} is only partly blank")
+        if not any(blank) and not all(row[column] > 0 for column in ("raw_ps", "release_ps", "corrected_ps")):
+            raise PlotError(f"{path} line {row['line']} holds a jitter that is not positive")
+        if not any(blank):
+            expected = math.hypot((1 + row["f_prime"]) * row["raw_ps"], row["f_prime"] * row["release_ps"])
+            if abs(row["corrected_ps"] - expected) > 0.01 * expected:
+                raise PlotError(f"{path} line {row['line']}: corrected jitter {row['corrected_ps']:g} ps does not "
+                                f"follow from the raw, release and f' columns ({expected:.4g} ps)")
+    if all(math.isnan(row["corrected_ps"]) for row in rows):
+        raise PlotError(f"{path} holds no charge that fires")
+    return rows
+
+
 # drawing
 
 def new_figure(rows=1, columns=1, **options):
@@ -490,6 +515,38 @@ def jitter_figure(model_path):
     return finish(figure, "Jitter against charge", source), ""
 
 
+def corrected_jitter_figure(run):
+    """Raw and TOT-corrected jitter against charge from the jitter record's run folder of each corner."""
+    folders = {corner: pathlib.Path(run) / corner / "spec" / "jitter" / corner for corner in JITTER_CORNERS}
+    records = {corner: read_jitter_estimate(folder / "jitter_estimate.csv") for corner, folder in folders.items()}
+    netlist = netlist_label(folders.values())
+
+    figure, axis = new_figure()
+    for corner, rows in records.items():
+        fired = [row for row in rows if not math.isnan(row["corrected_ps"])]
+        silent = [row["charge_fc"] for row in rows if math.isnan(row["corrected_ps"])]
+        colour = CORNER_STYLES[corner][0]
+        suffix = f" (no pulse at {', '.join(f'{value:g}' for value in silent)} fC)" if silent else ""
+        charge = [row["charge_fc"] for row in fired]
+        axis.plot(charge, [row["corrected_ps"] for row in fired], color=colour, marker="o", markersize=2.5,
+                  linewidth=1.5, label=f"{corner}, corrected{suffix}")
+        axis.plot(charge, [row["raw_ps"] for row in fired], color=colour, marker="s", markersize=2.5,
+                  linewidth=1.0, linestyle="--", label=f"{corner}, raw TOA")
+    limit = spec_limit("corrected_jitter_10fc", "max")
+    axis.plot([10], [limit], linestyle="none", marker="v", markersize=6, color="crimson",
+              label=f"limit at 10 fC, {limit:g} ps")
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    plain_ticks(axis.xaxis)
+    plain_ticks(axis.yaxis)
+    axis.set_xlabel("charge (fC)")
+    axis.set_ylabel("jitter (ps rms)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper right")
+    source = source_line(folders.values(), f"{netlist}, estimates from .noise over the slews of noiseless hits")
+    return finish(figure, "Raw and TOT-corrected jitter against charge, 3 pF sensor", source), ""
+
+
 def walk_figure(walk_path):
     rows = [row for row in read_walk(walk_path) if row["role"] == "test"]
     if not rows:
@@ -530,6 +587,7 @@ PLOTS = {
     "toa_tot": ("toa_tot_charge.png", lambda options: toa_tot_figure(options.model_record, options.walk)),
     "jitter": ("jitter_charge.png", lambda options: jitter_figure(options.model_record)),
     "walk": ("walk_residual.png", lambda options: walk_figure(options.walk)),
+    "corrected_jitter": ("corrected_jitter_charge.png", lambda options: corrected_jitter_figure(options.jitter_run)),
 }
 
 
@@ -549,6 +607,8 @@ def arguments(argv):
     parser.add_argument("--model-record", type=pathlib.Path, metavar="FILE",
                         help="in place of SWEEP/model_record.csv")
     parser.add_argument("--walk", type=pathlib.Path, metavar="FILE", help="in place of SWEEP/walk.csv")
+    parser.add_argument("--jitter-run", type=pathlib.Path, default=pathlib.Path("build/jitter"), metavar="FOLDER",
+                        help="folder of the jitter record, holding one run folder per corner")
     options = parser.parse_args(argv)
 
     for name, bench in BENCH_OPTIONS:

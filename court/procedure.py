@@ -5,7 +5,7 @@ the same from step to step. Every DC analysis starts from a cold operating point
 takes seconds on the whole channel, so the directional sweeps of a step run as one
 sequence (court.deck.Sequence) and pay for it once. A current swept into sig (through Rb
 and the bench's DC aid beside it) first locates the code 0 trip coarsely, then the
-hysteresis codes are swept finely around it, highest code first, and the code sweeps of
+hysteresis codes are swept finely around it, lowest code first, and the code sweeps of
 the trim run over a few codes on either side of the code that those sweeps predict.
 """
 
@@ -19,7 +19,8 @@ import numpy as np
 from court import ngspice
 from court.deck import GAIN_OUT_MINUS, GAIN_OUT_PLUS, SIG, THR, Sequence, channel_netlist, control
 from court.noise import integrated_rms
-from court.threshold import hysteresis, operating_hysteresis_code, state_change, threshold_code, trip_point
+from court.threshold import (MIN_HYST_SIGMAS, hysteresis, operating_hysteresis_code, state_change, threshold_code,
+                             trip_point)
 
 CENTRE_CODE = 128
 LSB_CODES = (64, 192)
@@ -33,6 +34,10 @@ COARSE_STRIDE = 5
 # The predicted code has been within one of the trip at every corner. The wider margin is
 # tried when the narrow sweep does not hold the change of state.
 CODE_MARGINS = (3, 6)
+# The downward code sweep pulls sig this far below the falling trip, plus twice the
+# hysteresis, before each code, and walks back in RESET_STEPS steps.
+RESET_BELOW = 10e-3
+RESET_STEPS = 8
 NOISE_BAND = (1e3, 10e9)
 NOISE_BACKOFF = 3e-3
 # about 20 mV through the DC aid beside the coupling resistor
@@ -83,6 +88,7 @@ class OperatingPoint:
     threshold_code: int = 0
     rsig_ohm: float = 0.0
     nodesets: str = ""
+    output_trips_mv: tuple = (0.0, 0.0)
 
 
 def hyst_commands(code, vdd):
@@ -103,7 +109,11 @@ print onoise_total
 
 def read_noise(folder, name):
     spectrum = ngspice.read_table(folder / f"{name}.txt", ["frequency", "onoise_spectrum"])
-    return integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
+    total = integrated_rms(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
+    # a .noise of a node that the netlist lacks reads zero rather than failing
+    if not total > 0:
+        raise ngspice.SpiceError(f"the .noise of {name} integrates to {total:g} V")
+    return total
 
 
 def gain_stage_noise(corner, folder, name, current, sensor_pf=3.0, code=CENTRE_CODE, hyst_code=0, nodesets=""):
@@ -199,9 +209,14 @@ def locate(corner, folder):
     return rest, rsig, lsb, trip_current, trip, nodesets
 
 
-def plain_resistance(corner, folder):
-    """sig - thr per ampere into sig without the DC aid, for the .noise sessions."""
-    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False)
+def plain_resistance(corner, folder, nodesets):
+    """sig - thr per ampere into sig without the DC aid, for the .noise sessions.
+
+    The run starts from the nodes of the locate sweep on the sparse solver, which takes
+    nodesets where KLU does not. Its cold operating point failed at ss_1v14_m30c and fell
+    back to a transient one, which left thr near 0.25 V behind its 4.8 MOhm filter.
+    """
+    deck = channel_netlist(corner, code=CENTRE_CODE, hyst_code=0, inj_enable=False, klu=False) + nodesets
     body = f"""
 save v({SIG}) v({THR})
 dc ihyst 0 {PLAIN_PUSH:g} {PLAIN_PUSH:g}
@@ -268,11 +283,14 @@ def fine_paths(codes, coarse, coarse_parts, level, last):
 def characterise(corner, folder, rsig, centre_current, codes):
     """Trips and hysteresis of the given codes around the code 0 trip, and the gain at it.
 
+    The trips are returned in sig - thr, and again at the gain-stage output, where the
+    corrected-time estimate reads its crossings.
+
     A coarse pass on every COARSE_STRIDE-th point of the fine grid finds the cell in which
     each sweep switches, and the fine pass walks to that cell on the coarse points and
     through it on every point, from the same end as a whole fine sweep would. The
     interpolated trips then rest on the same two points as with the whole sweep. The .ac
-    afterwards sees the fine pass's first point, the highest code, with ihyst moved to the
+    afterwards sees the fine pass's first point, the lowest code of the pair, with ihyst moved to the
     centre current.
     """
     grid = fine_grid(centre_current, rsig)
@@ -304,7 +322,8 @@ echo "gain = $&gain"
     if not gain > 1:
         raise ngspice.SpiceError(f"gain-stage gain {gain} is not an amplifier's")
     difference = table[f"v({SIG})"] - table[f"v({THR})"]
-    trips = {}
+    output = table[f"v({GAIN_OUT_PLUS})"] - table[f"v({GAIN_OUT_MINUS})"]
+    trips, output_trips = {}, {}
     for code in codes:
         up = slice(*parts[(code, "up")])
         down = slice(*parts[(code, "down")])
@@ -312,15 +331,21 @@ echo "gain = $&gain"
                        trip_point(difference[down], table["v(out)"][down], level, rising_out=False),
                        hysteresis(difference[up], table["v(out)"][up], difference[down], table["v(out)"][down],
                                   level, FINE_STEP))
-    return gain, trips
+        output_trips[code] = (trip_point(output[up], table["v(out)"][up], level, rising_out=True),
+                              trip_point(output[down], table["v(out)"][down], level, rising_out=False))
+    return gain, trips, output_trips
 
 
-def trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, margin):
+def trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, margin, reset_current):
     """Directional code sweeps: up at hysteresis code 0 for the offset, down at the operating code.
 
-    Each runs as a plain .dc of vcode. A sequence that stepped the code as well stalled in
-    a code step below the trip (vstep 21 at tt), where the plain sweep converges. Without
-    a predicted offset only the downward sweep runs, and the offset code is None.
+    The upward sweep runs as a plain .dc of vcode. A sequence that stepped the code as well
+    stalled in a code step below the trip (vstep 21 at tt), where the plain sweep converges.
+    The downward sweep meets each code with sig pulled below the falling trip by
+    reset_current and then walks the current back to zero, so out at rest has come from
+    the low state. A plain downward code sweep flipped out inside the hysteresis window
+    whenever a code step fell into gmin stepping. Without a predicted offset only the
+    downward sweep runs, and the offset code is None.
     """
     first = predicted_trip + margin if predicted_offset is None else predicted_offset - margin
     deck = channel_netlist(corner, code=first, hyst_code=0, inj_enable=False, dc_aid=True)
@@ -329,12 +354,16 @@ def trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, mar
     for sweep in (up, down):
         if sweep is not None and not (0 <= min(sweep) and max(sweep) <= 255):
             raise ngspice.SpiceError(f"code sweep {sweep[0]}..{sweep[1]} leaves the DAC")
+    if not reset_current > 0:
+        raise ngspice.SpiceError(f"reset current {reset_current:g} A does not pull sig down")
     body = "save v(out)\n"
     if up is not None:
         body += f"dc vcode {up[0]} {up[1]} 1\nwrdata offset.txt v(out)\n"
+    step = reset_current / RESET_STEPS
     body += f"""{hyst_commands(hyst_code, corner.vdd)}
 alter vcode dc = {down[0]}
-dc vcode {down[0]} {down[1]} -1
+alter ihyst dc = {-reset_current:.9e}
+dc ihyst {-reset_current:.9e} 0 {step:.9e} vcode {down[0]} {down[1]} -1
 wrdata trip.txt v(out)
 echo "trim_done = 1"
 """
@@ -344,38 +373,54 @@ echo "trim_done = 1"
     if up is not None:
         offset = ngspice.read_table(folder / "offset.txt", ["v-sweep", "v(out)"])
         _, offset_code = state_change(offset["v-sweep"], offset["v(out)"], level, high=False)
-    trip = ngspice.read_table(folder / "trip.txt", ["v-sweep", "v(out)"])
-    last_low, _ = state_change(trip["v-sweep"], trip["v(out)"], level, high=True)
+    trip = ngspice.read_table(folder / "trip.txt", ["i-sweep", "v(out)"])
+    codes = list(range(down[0], down[1] - 1, -1))
+    at_rest = rest_points(trip["i-sweep"], trip["v(out)"], len(codes), RESET_STEPS + 1)
+    last_low, _ = state_change(codes, at_rest, level, high=True)
     return offset_code, last_low
 
 
-def trim(corner, folder, predicted_offset, predicted_trip, hyst_code):
+def rest_points(current, out, codes, points):
+    """out at the last point of each code's walk back to zero current in a two-level sweep."""
+    current = np.asarray(current, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if current.shape != out.shape or current.size != codes * points:
+        raise ngspice.SpiceError(f"the reset sweep gave {current.size} points, not {codes} codes of {points}")
+    walks = current.reshape(codes, points)
+    ends = walks[:, -1]
+    if np.any(np.abs(ends) > 1e-3 * np.abs(walks[:, 0])):
+        raise ngspice.SpiceError("a code's walk does not end at zero current")
+    return out.reshape(codes, points)[:, -1]
+
+
+def trim(corner, folder, predicted_offset, predicted_trip, hyst_code, reset_current):
     """trim_sweeps over the narrow margin, and over the wide one where the state does not change inside it."""
     for margin in CODE_MARGINS[:-1]:
         try:
-            return trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, margin)
+            return trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, margin, reset_current)
         except ValueError as error:
             print(f"trim over {margin} codes: {error}; again over {CODE_MARGINS[-1]}", file=sys.stderr)
-    return trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, CODE_MARGINS[-1])
+    return trim_sweeps(corner, folder, predicted_offset, predicted_trip, hyst_code, CODE_MARGINS[-1], reset_current)
 
 
 def operating_point(corner, folder, find_offset=True):
     """The operating threshold and hysteresis codes; the offset code only where find_offset asks."""
     rest, rsig, lsb, trip_current, coarse_trip, nodesets = locate(corner, folder)
     # the .noise sessions run without the DC aid, so their hold current is scaled to Rb
-    noise_current = (trip_current * rsig - NOISE_BACKOFF) / plain_resistance(corner, folder)
+    noise_current = (trip_current * rsig - NOISE_BACKOFF) / plain_resistance(corner, folder, nodesets)
     gain_noise = gain_stage_noise(corner, folder, "noise", noise_current, nodesets=nodesets)
 
-    # the highest codes first: the operating code is the highest within three sigmas
-    trips = {}
+    # the lowest codes first: the operating code is the lowest at or above MIN_HYST_SIGMAS
+    trips, output_trips = {}, {}
     gain = None
-    for codes in ((3, 2), (1, 0)):
-        found_gain, found = characterise(corner, folder, rsig, trip_current, codes)
+    for codes in ((0, 1), (2, 3)):
+        found_gain, found, found_output = characterise(corner, folder, rsig, trip_current, codes)
         gain = found_gain if gain is None else gain
         trips.update(found)
+        output_trips.update(found_output)
         sigma_mv = gain_noise / gain * 1e3
         hysteresis_mv = {code: value[2] * 1e3 for code, value in sorted(trips.items())}
-        if any(value <= 3 * sigma_mv for value in hysteresis_mv.values()):
+        if any(value >= MIN_HYST_SIGMAS * sigma_mv for value in hysteresis_mv.values()):
             break
     hyst_code = operating_hysteresis_code(hysteresis_mv, sigma_mv)
 
@@ -385,7 +430,8 @@ def operating_point(corner, folder, find_offset=True):
     offset_trip = trips[0][1] if 0 in trips else coarse_trip
     predicted_offset = CENTRE_CODE + math.ceil((rest - offset_trip) / lsb) if find_offset else None
     predicted_trip = CENTRE_CODE + math.floor((rest - trips[hyst_code][0]) / lsb)
-    offset_code, last_low = trim(corner, folder, predicted_offset, predicted_trip, hyst_code)
+    reset = (RESET_BELOW + 2 * trips[hyst_code][2]) / rsig
+    offset_code, last_low = trim(corner, folder, predicted_offset, predicted_trip, hyst_code, reset)
     lsb_mv = lsb * 1e3
     return OperatingPoint(
         lsb_mv=lsb_mv,
@@ -401,6 +447,7 @@ def operating_point(corner, folder, find_offset=True):
         threshold_code=threshold_code(last_low, sigma_mv, lsb_mv),
         rsig_ohm=rsig,
         nodesets=nodesets,
+        output_trips_mv=tuple(value * 1e3 for value in output_trips[hyst_code]),
     )
 
 

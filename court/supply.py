@@ -1,12 +1,14 @@
-"""Supply steps on the channel's vdd pin, and the transfer from vdd to the discriminator input."""
+"""Supply bench: steps on the channel's vdd pin, the transfer from vdd to the discriminator
+input, and the drift of the corrected hit time, at the operating codes of the table."""
 
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from court import ngspice
-from court.deck import SIG, THR, channel_netlist, control
+from court import drift, ngspice
+from court.codes import point_at
+from court.deck import SIG, THR, Corner, channel_netlist, control
 from court.measure import charge_per_step, edge_count, excursion, rest_level
 
 HIT_CHARGE = 10e-15
@@ -162,3 +164,17 @@ def supply_cases(corner, point):
     result = transfer_figures(figures, corner.vdd)
     result.update(step_figures(table, corner.vdd))
     return result
+
+
+def main():
+    corner = Corner()
+    point = point_at(corner)
+    figures = {"threshold_code": point.threshold_code, "hyst_code": point.hyst_code}
+    figures.update(supply_cases(corner, point))
+    figures.update(drift.drift_figures(corner, point))
+    ngspice.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -59,16 +59,26 @@ def hysteresis(x_up, out_up, x_down, out_down, level, resolution):
     return rise - fall
 
 
+MIN_HYST_SIGMAS = 1.0
+
+
 def operating_hysteresis_code(hysteresis_by_code, sigma):
-    """Largest hysteresis code whose input hysteresis is at most three noise sigmas."""
+    """Smallest hysteresis code whose input hysteresis is at least MIN_HYST_SIGMAS noise sigmas.
+
+    The TOT correction multiplies the release edge's noise by about threshold over release
+    level, so the hysteresis is kept as small as gives one edge pair per hit.
+    """
     if not hysteresis_by_code:
         raise ValueError("no hysteresis was measured")
     if not (np.isfinite(sigma) and sigma > 0):
         raise ValueError(f"noise sigma {sigma} is not usable")
-    fitting = [code for code, value in hysteresis_by_code.items() if value <= 3 * sigma]
+    for code, value in hysteresis_by_code.items():
+        if not np.isfinite(value):
+            raise ValueError(f"hysteresis {value} of code {code} is not finite")
+    fitting = [code for code, value in hysteresis_by_code.items() if value >= MIN_HYST_SIGMAS * sigma]
     if not fitting:
-        raise ValueError("no hysteresis code lies within three noise sigmas")
-    return max(fitting)
+        raise ValueError(f"no hysteresis code reaches {MIN_HYST_SIGMAS:g} noise sigmas")
+    return min(fitting)
 
 
 def threshold_code(last_low_code, sigma, lsb, top=255):

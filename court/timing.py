@@ -1,25 +1,26 @@
-"""Timing bench: operating threshold, its margin, hits on 3 pF and 6 pF, and the supply steps there.
+"""Timing bench: operating threshold, its margin, the corrected-time estimate and hits on 3 pF and 6 pF.
 
-Jitter is an estimate: the total .noise at the gain-stage output divided by the slew of
-that output where it crosses its balance on the rising edge of the pulse.
+Jitter is an estimate: the total .noise at the gain-stage output (the second stage of the
+discriminator) divided by the slew of that output where it crosses its balance on the
+rising edge of the pulse. The corrected-time estimate is court.corrected's. The bench also
+holds the procedure's codes against the table that the other benches use.
 """
 
 import sys
 
-from court import ngspice, procedure
+from court import corrected, ngspice, procedure
+from court.codes import codes_match
 from court.deck import Corner
 from court.edges import HitWindow, crossings, edge_report, slope_at
 from court.margin import threshold_margin
 from court.ngspice import SpiceError
 from court.noise import jitter_seconds
-from court.supply import supply_cases
 
-HITS_3PF = ((6e-15, 3e-9), (10e-15, 23e-9))
+HITS_3PF = corrected.SLEW_HITS
 WINDOW_6FC = HitWindow("q6", 2e-9, 22e-9)
 HITS_6PF = ((10e-15, 3e-9),)
-# The runs stop shortly after the last hit's gain-stage crossing (0.4 to 0.8 ns after
-# the hit starts), where the estimate reads the slew, and so hold the whole 6 fC pulse but
-# only the start of the 10 fC one.
+# The 6 pF run stops shortly after the hit's gain-stage crossing (0.4 to 0.8 ns after the
+# hit starts), where the estimate reads the slew.
 SLEW_AFTER = 2e-9
 SLEW_STEP = 10e-12
 
@@ -41,8 +42,7 @@ def main():
     margin = threshold_margin(corner, folder, point)
     level = corner.vdd / 2
 
-    slews = procedure.transient(corner, folder, "slews_3pf", point.threshold_code, point.hyst_code,
-                                HITS_3PF[-1][1] + SLEW_AFTER, SLEW_STEP, hits=HITS_3PF)
+    estimate, slews = corrected.hit_estimates(corner, folder, point)
     before = slews["time"] <= WINDOW_6FC.stop
     report = edge_report(slews["time"][before], slews["v(out)"][before], level, (WINDOW_6FC,))
     figures = {
@@ -51,6 +51,7 @@ def main():
         "sigma_mv": point.sigma_mv,
         "hyst_code": point.hyst_code,
         "threshold_code": point.threshold_code,
+        "codes_match": codes_match(corner.name, point.threshold_code, point.hyst_code),
         "last_low_code": point.last_low_code,
         "threshold_rest_mv": margin.rest_mv,
         "threshold_trip_mv": margin.trip_mv,
@@ -59,7 +60,11 @@ def main():
         "threshold_sigmas": margin.sigmas,
         "fired_6fc": int(len(report.pairs["q6"]) == 1 and not report.starts_high),
         "stray_edges": report.stray_edges,
+        "release_sigmas": margin.sigmas - point.hysteresis_mv[point.hyst_code] / margin.sigma_mv,
+        "output_trip_rise_mv": point.output_trips_mv[0],
+        "output_trip_fall_mv": point.output_trips_mv[1],
     }
+    figures.update(estimate)
 
     large = procedure.transient(corner, folder, "slew_6pf", point.threshold_code, point.hyst_code,
                                 HITS_6PF[-1][1] + SLEW_AFTER, SLEW_STEP, hits=HITS_6PF, sensor_pf=6.0,
@@ -78,7 +83,6 @@ def main():
     if len(report.pairs["q6"]) == 1:
         figures["toa_q6_ns"] = report.pairs["q6"][0][0] * 1e9
         figures["tot_q6_ns"] = report.pairs["q6"][0][1] * 1e9
-    figures.update(supply_cases(corner, point))
     ngspice.print_figures(figures)
     return 0
 

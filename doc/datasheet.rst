@@ -9,20 +9,24 @@ this block, stamps both edges, and the TOT corrects the walk of the TOA in softw
 Design and operation
 --------------------
 
-The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier with 20 kOhm
-and 27 fF in feedback turns the charge into a positive pulse, which reaches 43 mV at ``sig``
-for 10 fC on a 3 pF sensor about 2 ns after the hit starts (tt, transistor preamplifier run of the model bench in the CI run
-of commit 4c8d461, extracted discriminator as load). A 3 pF capacitor couples the pulse to ``sig``,
-which rests on the DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the
-output of an 8-bit resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the
-same 4.8 MOhm and 3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The
-discriminator amplifies ``sig - thr`` about five times in an NMOS gain stage and decides in a
+The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier (900 uA) with
+20 kOhm and 27 fF in feedback turns the charge into a positive pulse of about 45 mV at ``sig``
+for 10 fC on a 3 pF sensor. A 3 pF capacitor couples the pulse to ``sig``, which rests on the
+DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the output of an 8-bit
+resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the same 4.8 MOhm and
+3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The discriminator amplifies
+``sig - thr`` about 17 times in two NMOS gain stages with rppd loads and decides in a
 comparator whose hysteresis is set by ``hyst[1:0]``. ``out`` drives one kit inverter.
 
+The user's hit time is the TOA corrected by the TOT, and its jitter is the channel's headline
+timing figure. The correction takes the TOA's walk away but adds the release edge's noise,
+multiplied by the walk slope dTOA/dTOT. The second gain stage is there to keep that slope small:
+the comparator sees 17 mV for each mV at ``sig``, so its delay depends little on the size of the
+hit. The hysteresis is kept as small as still gives one edge pair per hit.
+
 In normal use the DAC code is set a few steps above the baseline, so the channel fires on
-charges down to 6 fC. The hysteresis code is the largest whose hysteresis stays within three
-noise sigmas, which keeps ``out`` from chattering on the slow tail of a hit without lifting
-the release level past the baseline. The section on setting the threshold gives the procedure.
+charges down to 6 fC. The hysteresis code is the smallest whose hysteresis is at least one noise
+sigma. The section on setting the threshold gives the procedure.
 
 Charge can also be injected for calibration: with ``inj_en`` high, a rising edge on ``inj``
 pulls the bottom plate of a 50 fF capacitor from ``vinj`` to ground and injects
@@ -113,19 +117,25 @@ other way. The procedure has four steps.
 2. Measure the input noise sigma. In simulation it is the total .noise at the gain-stage
    output from 1 kHz to 10 GHz over the stage's gain. On the chip the same sigma can be read
    from the width of the occupancy curve of step 1.
-3. Take the largest hysteresis code whose hysteresis is at most three sigmas. A wider code
-   could keep ``out`` high on noise once the channel has fired.
+3. Take the smallest hysteresis code whose hysteresis is at least one sigma. A smaller one
+   lets noise on the tail of a hit fire a second pulse, and a larger one raises the release
+   edge's share of the corrected time's jitter.
 4. At that hysteresis code, step the DAC code downward from well above the baseline and note
    the last code at which ``out`` is still low. The threshold code is that code plus five
    sigmas, rounded up to whole steps.
 
 The simulated procedure is ``court/procedure.py``. It sweeps a current into ``sig`` to find
 each trip, coarsely first and then in 0.1 mV steps through the cell where ``out`` switched,
-for hysteresis codes 3 and 2 (and 1 and 0 only if neither lies within three sigmas). It then
-steps the DAC code from three below to three above the code that the trip predicts, or six
-where the state does not change inside three. Each step is an ngspice session on the same
-netlist and mismatch draw. Step 1 runs only in the ``operating`` bench, whose mismatch samples
-check that the offset code lies on the DAC; the other benches need only steps 2 to 4.
+for hysteresis codes 0 and 1 (and 2 and 3 only if neither reaches one sigma). It then steps
+the DAC code from three below to three above the code that the trip predicts, or six where the
+state does not change inside three. On the way down each code is met with ``sig`` pulled below
+the falling trip, and the current then walks back to zero, so ``out`` at rest has come from
+the low state even where the hysteresis spans more than one DAC step. Each step is an ngspice
+session on the same netlist and mismatch draw. Step 1 runs only in the ``operating`` bench,
+whose mismatch samples check that the offset code lies on the DAC; the other benches need
+only steps 2 to 4. The codes found at each corner are kept in court/codes.py, which the hits,
+supply and model benches use, and the timing bench fails its operating_codes row when the
+procedure finds other codes.
 
 Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 4c8d461 (extracted discriminator):
 
@@ -168,6 +178,43 @@ trains, mismatch and the operating threshold. jitter_6fc and jitter_10fc_6pf are
 and gate nothing. Every jitter figure is an estimate: the total .noise at the gain-stage output
 over the slew there at the threshold, because ngspice's devices are silent in a transient.
 
+Hit time after correction
+-------------------------
+
+The hit time that a user takes is TOA - f(TOT), with f the walk correction below. Its jitter is
+estimated at every corner by the timing bench as sqrt((1 + f')^2 sr^2 + f'^2 sf^2): sr and sf
+are the total .noise at the second gain stage's output (1 kHz to 10 GHz) over that output's
+slew where it crosses the comparator's rising and falling trips, read from the procedure's DC
+sweeps at the operating hysteresis code, and f' = dTOA/dTOT comes from noiseless 8 and 12 fC
+hits. The 6 fC figure takes f' from 6 and 8 fC. The release level is the threshold less the
+hysteresis, in noise sigmas above the resting ``sig - thr``. From the CI run of commit @@CI@@
+(extracted discriminator), generated into doc/corrected_table.rst by ``make tables``:
+
+.. include:: corrected_table.rst
+
+@@CORRECTED_TEXT@@
+
+``make noise`` checks the estimate with a seeded noise transient at tt_1v20_27c and
+ss_1v14_50c. A series voltage source between the sensor and ``in`` carries a fixed-seed
+Gaussian sequence at a 10 ps step, shaped to the input-referred .noise density over 1 MHz to
+10 GHz, so that the gain-stage output carries the .noise total. 40 hits of 10 fC then run at
+the operating codes, and each hit's TOA, TOT and corrected time are read at ``out``.
+
+@@NOISE_TABLE@@
+
+The move of the corrected 10 fC time with the supply and the temperature comes from the supply
+bench, with the codes and the walk slope held as calibrated at the corner (CI run of commit
+@@CI@@, extracted discriminator, generated into doc/drift_table.rst):
+
+.. include:: drift_table.rst
+
+@@DRIFT_TEXT@@
+
+.. figure:: plots/corrected_jitter_charge.png
+
+   Raw and corrected jitter against charge at tt_1v20_27c and ss_1v14_50c (``make jitter``,
+   estimates from .noise, extracted discriminator)
+
 Channel model
 -------------
 
@@ -191,24 +238,27 @@ in any ngspice analysis.
    * - court_threshold_model
      - the DAC level behind its 4.8 MOhm and 3 pF filter
    * - court_gain_model
-     - ``d(g)/dt = 2 pi fgain (vlimit tanh(again (sig - thr) / vlimit) - g)``, input noise ``en``
+     - the two gain stages: ``d(m)/dt = 2 pi fgain (sig - thr - m)``, then
+       ``d(g)/dt = 2 pi fgain2 (vlimit tanh(again m / vlimit) - g)``, input noise ``en`` on
+       ``m``. The limit sits in the second stage, whose pair sees five times the input
    * - court_comparator_model
      - ``tau d(c)/dt = tanh(kc g + beta c) - c``, with beta just above 1 for the hysteresis and
        one tau for each direction, then a buffer of one time constant for each edge and
        ``out = vdd/2 (1 + tanh(20 b))``
 
 The ``model`` bench fits the model at every corner from block runs on transistors, with the
-discriminator extracted. It works at threshold code 131 and hysteresis code 2, the operating
-point that the procedure above finds at every corner, and measures the rising trip there
-afresh with a current swept into ``sig`` from rest, then runs:
+discriminator extracted. It works at the operating codes of the corner from court/codes.py,
+which the timing bench holds to the procedure's, and measures the rising trip there afresh
+with a current swept into ``sig`` from rest, then runs:
 
 - the preamplifier with its bias, the injector and the discriminator as load, for 6, 10, 20 and
   100 fC on 3 pF and 10 fC on 6 pF. The linear parameters are fitted to the 6 to 20 fC pulses
   at ``sig``, the clip to the 100 fC pulse;
 - the discriminator alone: its trips at the operating hysteresis code, the gain stage's
-  transfer over +-150 mV, its .ac response and .noise, and its delay to both edges of ``out``
+  transfer over +-150 mV at the second stage's output, its .ac response and .noise there, and
+  its delay to both edges of ``out``
   for steps of 2, 5 and 20 mV of overdrive and for the recorded 6, 10 and 20 fC pulses replayed
-  at the operating threshold. The gain and pole come from the .ac run, the limit from the
+  at the operating threshold. The gain and both poles come from the .ac run, the limit from the
   transfer, and beta, the two comparator time constants and the two buffer time constants from
   the delays, with the rising edges weighing fully and the falling ones at 0.3. kc follows from
   beta and the measured hysteresis;
@@ -241,7 +291,9 @@ In the model bench the correction is calibrated on 6, 8, ... 20 fC and judged on
 charges between 6 and 20 fC drawn with seed 8101. The walk over that range is 397 to 575 ps and
 the residual after correction is 0.03 to 0.23 ps rms over the corners (CI run of commit 66e8232), against 10 ps
 allowed. The model carries no noise in a transient, so this residual is the error of the
-correction itself, and the jitter adds to it in quadrature on the chip.
+correction itself. On the chip the correction also carries the noise of both edges: the
+corrected time jitters by sqrt((1 + f')^2 sr^2 + f'^2 sf^2), where f' is the walk slope
+dTOA/dTOT, which is larger than the raw jitter (see Hit time after correction).
 
 Long record and cross-checks
 ----------------------------

@@ -316,6 +316,157 @@ Hysteresis bench without the bias block
    hysteresis bench stopped at the unknown subcircuit court_bias. The bias schematic comes in
    through the configuration's spice include.
 
+Second gain stage drawn
+   The pair xm40 and xm41 has its own row between the first gain pair and the comparator,
+   in ABBA order with a dummy at each end tied to ``g2tail``. Its ``gn`` strap leaves at the
+   left end and its ``gp`` strap at the right end, each through one stub placed on a gate
+   position of the first gain pair, so that both clear that pair's stubs across the ``gn``
+   and ``gp`` tracks. xr1 and xr2 moved into this row beside the pair. xr3 and xr4 lie side
+   by side in the comparator row and are joined at ``g2top`` on Metal1, with xr5 to their
+   right. xm42 sits in the mirror row next to xm3. The cell grew from 50.1 x 49.2 um to
+   58.2 x 56.0 um, mostly because xm10 now has 38 fingers. In the extraction ``gn`` and
+   ``gp`` carry 18.6 and 18.0 fF of wiring, ``g2p`` and ``g2n`` 6.7 and 7.0 fF. ``cn`` and
+   ``cp`` went from 32 and 40 fF to 35.4 and 43.4 fF (6.8 fF between them), because the
+   larger switched pairs take 14 islands instead of 10 and lengthen their tracks.
+
+Column positions left over from the old floorplan
+   The first build of the redrawn script stopped at its own spacing check: the ``vss``
+   column at x = 6 um overlapped the ``hyst0`` column and ran 0.1 um from ``h0b``, and the
+   ``nb`` column at 11.2 um ran 0.1 um from ``out``. Those two columns had kept their old
+   places, while the logic devices and the columns placed for them had moved 4.4 um to the
+   left with the comparator. ``nb`` now runs at 6.84 um and the ``vss`` columns at 1.64 and
+   23 um.
+
+vdd column outside the n-tap ring
+   The first picture of the new cell showed the right ``vdd`` column at x = 44.5 um, beyond
+   the n-tap ring, so its stack landed on no tap. DRC and LVS did not flag it, since the
+   column is tied to ``vdd`` through its tracks. It now runs at x = 41 um, inside the ring.
+
+Overlapping vias on shared tracks (V2.a, V3.a)
+   The kit's DRC then found four vias wider than 0.19 um. On the ``g2p`` and ``g2n`` tracks
+   a comparator tap and a stage-2 drain stub of the same net came 0.07 and 0.19 um apart,
+   and their Via2 cuts merged. At both ``vdd`` columns the top zone's ``vdd`` track lay
+   0.07 um from the Via3 of the stack on the n-tap ring. The layout script now leaves out a
+   cut that falls within 0.41 um of one already drawn on the same level. The pads of the two
+   stubs overlap there, so the net stays joined. DRC was clean after that.
+
+Floating nets of the extraction
+   The extracted court_disc holds one net of its own for the body of each rppd load (five
+   now, two in the released cell: ``net_30_03_20_1`` and ``net_30_91_22`` there). Magic keeps
+   the region under each resistor as a node that only capacitance reaches. In the extraction
+   of the compacted cell (cells.spice of the channel bench at ff_1v26_50c, CI run of commit
+   @@CI@@) each carries 3.0 to 3.4 fF, 2.5 to 3.0 fF of it to vss and at
+   most 0.11 fF to any signal net (``gn``, ``gp``, ``g2p``, ``cn``, ``sig``), against 7 to
+   20 fF on those nets, so they stay harmless. They explain the 0.04 mV of step-dependent
+   scatter that the hysteresis bench saw at code 3: an operating point puts them at 0 V and a
+   transient a few mV away.
+
+Two layout builds at once
+   The kit's PCell library writes each preprocessed PCell module to ``<name>_pre.py`` in
+   Python's temporary folder, loads it and deletes it. Two builds that share the folder
+   (two clones, or a planted-fault copy next to the main tree) can delete each other's file.
+   We saw this with two copies of the layout script, in two clones, run at once with one
+   shared TMPDIR: 1 of 33 pairs stopped with a FileNotFoundError from sg13g2_pycell_lib.
+   The ``layout`` and ``layout-png`` targets now give each run its own folder from
+   ``mktemp -d`` and remove it afterwards.
+   With that change, 33 pairs of ``make layout`` run at once in two clones of the working
+   tree all succeeded, both GDS files were identical to the main tree's, and no temporary
+   folder was left behind.
+
+Sign-off of the redrawn cell
+   ``signoff run signoff/court_disc.toml`` ended SIGNOFF PASS. DRC is clean, LVS matches 40
+   devices and 8 ports, and Magic's extraction holds 291 devices (143 NMOS and 143 PMOS
+   fingers with the dummies, 5 rppd) with 336 fF of wiring. The planted fault, with two
+   comparator fingers of xm8 on the ``g2n`` bar, is caught by LVS. The hysteresis bench on
+   the extracted netlist gave:
+
+   ============  ========  ========  ========  ========
+   corner        code 0    code 1    code 2    code 3
+   ============  ========  ========  ========  ========
+   tt_1v20_27c   0.060 mV  0.88 mV   2.54 mV   5.28 mV
+   ss_1v14_m30c  0.075 mV  0.43 mV   1.64 mV   3.70 mV
+   ss_1v14_50c   0.069 mV  0.76 mV   2.56 mV   5.55 mV
+   ff_1v26_m30c  0.057 mV  0.76 mV   2.01 mV   4.15 mV
+   ff_1v26_50c   0.056 mV  0.98 mV   2.81 mV   5.87 mV
+   ============  ========  ========  ========  ========
+
+   hyst_high is code 3, at least 3.0 mV, so the worst corner (ss_1v14_m30c) leaves 0.7 mV.
+
+cn and cp on the bars of the PMOS rows
+   With the second gain stage drawn, the extracted discriminator was much slower than its
+   schematic, and the corrected hit time went from 36 to 44 ps at tt and from 38 to 53 ps at
+   ss_1v14_50c. The comparator's delay is set by the wiring on ``cn`` and ``cp``, which had
+   Metal3 tracks about 37 um long in three zones across the n-well, Metal2 stubs from every
+   drain strip, Metal4 columns between the zones, and poly bars along both PMOS rows. In Magic's
+   extraction a narrow Metal3 wire there costs about 0.06 fF/um to the well on its edges
+   alone, and ``cn`` ran beside ``cp`` and the ``vdd`` tracks.
+
+   The load array and the switched pairs now need no tracks at all. Every ``cn`` and ``cp``
+   drain strip is strapped on Metal1 to the poly bar of its own net (contacts on the bar where
+   the straps land), so each bar carries both the gates and the drains. The load array has
+   ``cn`` at the bottom and ``cp`` on top, and the switched row sits directly above it with its
+   ``cp`` bar merged into the array's top bar and its ``cn`` bar on top. The two ``cn`` bars are
+   joined by one Metal2 link left of the rows, and one stub each from the comparator's Metal3
+   tracks below reaches the bars. The source strips of the load array go on Metal1 straight
+   down to the n-tap ring, so no ``vdd`` track runs beside ``cn`` and ``cp``. The load units
+   are placed in four blocks of 16 fingers, gated by ``cn``, ``cp``, ``cp`` and ``cn`` (ABBA,
+   mirrored about the centre), which keeps every load device common-centroid. The
+   single-ended stage moved to the left end of the switched row, next to its sink and the
+   buffer, which shortened the ``so`` track. The cell went from 58.2 x 56.0 um to
+   58.2 x 50.1 um.
+
+   The wiring capacitance below is the sum of the court_disc capacitors on each net in the
+   extracted netlist of ``signoff run signoff/court_disc.toml``, run on the redrawn cell above
+   (before) and on the new script (after):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Before (fF)
+        - After (fF)
+      * - ``cn``
+        - 35.4
+        - 20.3
+      * - ``cp``
+        - 43.4
+        - 11.5
+      * - ``cn`` to ``cp``
+        - 6.8
+        - 2.3
+      * - ``so``
+        - 24.3
+        - 12.9
+      * - ``gn``, ``gp``
+        - 18.6, 18.0
+        - 18.6, 18.0
+      * - ``g2p``, ``g2n``
+        - 6.7, 7.0
+        - 6.7, 7.0
+      * - ``sig``, ``thr``
+        - 18.1, 21.3
+        - 18.1, 21.3
+
+   ``cn`` stays heavier than ``cp`` because it has two bars, about 38 um under the load array
+   and 41 um on the switched row, and the array's ``vdd`` straps cross its bar. At about
+   0.12 fF/um a poly bar over the well now holds most of what is left, and its length is set by
+   the 0.15 um fingers (66 in the load array and 40 in the switched row at a 0.57 um pitch).
+   ``gn`` and ``gp`` are still near 18 fF, mostly from the 44 um row of the first gain pair
+   and the ``gtail`` track beside them.
+
+   The run ended SIGNOFF PASS with DRC clean, LVS matched and the planted fault caught by
+   LVS. The hysteresis bench on the new extracted netlist gave:
+
+   ============  ========  ========  ========  ========
+   corner        code 0    code 1    code 2    code 3
+   ============  ========  ========  ========  ========
+   tt_1v20_27c   0.055 mV  0.84 mV   2.51 mV   5.28 mV
+   ss_1v14_m30c  0.069 mV  0.41 mV   1.61 mV   3.69 mV
+   ss_1v14_50c   0.064 mV  0.73 mV   2.50 mV   5.50 mV
+   ff_1v26_m30c  0.052 mV  0.73 mV   2.06 mV   4.15 mV
+   ff_1v26_50c   0.051 mV  0.93 mV   2.76 mV   5.83 mV
+   ============  ========  ========  ========  ========
+
 Supply and baseline benches
 ---------------------------
 
@@ -546,6 +697,136 @@ Sign-off within its budget
    units), the baseline transients need their 20 ps step, every cold operating point costs
    5 to 15 s, and the planted model fault reruns the whole model bench at every corner.
 
+KLU in the channel's DC sessions
+   After the DAC bench showed KLU leaving levels up to 70 uV off after gmin stepping, we ran
+   the operating procedure at tt_1v20_27c twice on one netlist, once as it stands and once
+   from a scratch copy that passes ``klu=False`` to every DC session (levels, locate, the
+   resistance without the DC aid, the hysteresis sweeps and the trim, whose downward sweep
+   was then a plain ``.dc`` of the code), with codes 2 and 3 swept as well. The netlist had the redesigned preamplifier and discriminator, with
+   court_disc extracted from the redrawn layout and the other blocks as schematics, and no
+   mismatch. Every DC session went through dynamic gmin stepping with either solver. The
+   two runs went side by side on a machine running other simulations. Results:
+
+   ===================================  ==============  ==============
+   figure                               KLU             sparse
+   ===================================  ==============  ==============
+   DAC step                             1.000367 mV     1.000367 mV
+   gain at the trip                     17.4755         17.4755
+   gain-stage noise                     7.96860 mV      7.96859 mV
+   hysteresis, code 0                   0.000000 mV     0.000000 mV
+   hysteresis, code 1                   0.700002 mV     0.700007 mV
+   hysteresis, code 2                   2.500024 mV     2.500026 mV
+   hysteresis, code 3                   5.300059 mV     5.300055 mV
+   offset, hysteresis, threshold code   129, 1, 131     129, 1, 131
+   procedure time                       127 s           175 s
+   ===================================  ==============  ==============
+
+   The rising and falling trips of all four codes (in ``sig`` - ``thr``) agreed within
+   6 uV, 6% of the 0.1 mV fine step, and the trips read at the gain-stage output, where the
+   corrected-time estimate takes its crossings, within 0.11 mV there (6 uV at ``sig``). The
+   DAC bench's fault therefore does not reach the procedure at tt: its trips sit on the
+   interpolated grid and both solvers land on the same points. KLU saved 27% of the time,
+   mostly in the resistance without the DC aid (6 s against 23 s) and the hysteresis sweeps
+   (88 s against 120 s). Only tt was run, so ss_1v14_m30c, where the gmin stepping is
+   longest, is still open.
+
+Corrected hit time
+------------------
+
+The figures in this section come from scratch decks unless they name a sign-off bench: the
+schematic bias, preamplifier and discriminator with ``thr`` held by an ideal level through
+20 kOhm and 3 pF, the threshold at the rising trip plus ceil(5 sigma / LSB) codes, and 6, 9,
+10, 11 and 20 fC hits. f' there is taken from the 9 and 11 fC hits. "Extracted" figures come
+from ``signoff sim signoff/court.toml timing`` with the drawn discriminator.
+
+Comparator walk multiplied by the release noise
+   The released discriminator (one gain stage, comparator on ``gp``/``gn``) gave a corrected
+   jitter of 45 ps at tt in the scratch deck at hysteresis code 2, with sr 19.9 ps, sf 217 ps
+   and f' -0.195. Its ``out`` rose 0.55 ns after the gain stage crossed the trip, and that
+   delay shrank by 12 ps from 9 to 11 fC, a third of the TOA's walk. For a pulse that scales
+   with charge, f' sf is about sr Vth/Vrel, so the corrected jitter is about
+   sr sqrt((1 + f')^2 + (Vth/Vrel)^2 (1 + c)^2), where c is the comparator's share of the
+   TOA walk over the linear stages' own. The fix is more gain ahead of the comparator, so a
+   second resistive-load pair now drives it.
+
+Second stage pushed the comparator pair into triode
+   The first cut of the second stage (16 um pair at 0.25 um, 4.2 kOhm loads straight to
+   vdd) put ``g2p`` and ``g2n`` at 0.94 V, and the comparator pair, with its drains at
+   vdd minus a PMOS Vsg, ran in triode. Code 2 lost its hysteresis altogether. A common
+   1.4 kOhm resistor above the two loads drops the outputs to 0.75 V, the first stage's
+   level, without touching the differential gain.
+
+Preamplifier current for the raw jitter
+   With the two stages the scratch deck gave 39.9 ps at tt and 40.0 ps at ss_1v14_50c, and
+   the second stage's pole had moved sr at tt from 21.8 ps (first stage) to 23.3 ps. The
+   slew at a 5 sigma threshold is set by the foot of the pulse, so a faster, quieter
+   preamplifier helps most. At 900 uA instead of 600 uA (every device scaled at its
+   density) sr fell to 19.2 ps at tt and 21.2 ps at ss_1v14_50c, and the corrected jitter
+   to 33.4 and 39.5 ps. The phase margin rose from 73 to 77 deg to 83 to 87 deg. The
+   comparator tail went from 159 to 240 uA at the same time (38.0 ps at ss_1v14_50c). The
+   channel takes 1.89 mW at tt (channel bench, extracted discriminator).
+
+Attempts that did not pay
+   Each was run at tt and ss_1v14_50c in the scratch deck, and none went in.
+
+   - A faster first stage (318 uA, 2.8 kOhm loads, gain kept): 33.5 and 39.3 ps for 0.13 mW
+     more.
+   - A wider comparator pair (12 or 16 um at 0.25 um): its gates slowed the second stage,
+     37.8 and 42.8 ps.
+   - A second-stage gain of 20 to 23 instead of 17: 35.9 and 43.4 ps with the extraction's
+     capacitance added by hand, no change, because the comparator's delay still moved by
+     20 ps from 9 to 11 fC.
+   - A fixed cross-coupled pair of 17 fingers against 16 diode fingers, for regeneration at
+     every code: code 1 rose to 1.16 mV at tt and the corrected jitter stayed at 36.9 and
+     44.7 ps.
+   - Constant sinks of 25 to 50 uA on ``cn`` and ``cp`` to cut the latch's swing, with the
+     tail reduced to keep the power: 36.3 to 36.7 and 43.0 to 43.6 ps.
+   - Cf of 16 or 12 fF instead of 27 fF: the noise rose with the bandwidth, 33.3 and 38.9 ps.
+   - Hysteresis code 0: the trip sits lower, so the threshold does too, and the slew at it
+     is smaller; 44.8 and 53.1 ps.
+
+Extraction slowed the comparator
+   On the first drawing of the two-stage discriminator the timing bench gave 43.8 ps at tt
+   and 53.3 ps at ss_1v14_50c, against 35.9 and 37.7 ps on the schematic, and f' went from
+   -0.096 to -0.147 at tt. The extraction put 35 and 43 fF of wiring on ``cn`` and ``cp``
+   (20 and 26 fF of it to vdd over the n-well, 6.8 fF between them) against a few fF of
+   devices, so the latch regenerated slowly and its delay followed the overdrive more. With
+   ``cn`` and ``cp`` on the poly bars of the PMOS rows (20.3 and 11.5 fF, 2.3 fF between
+   them) the bench gave 40.5 ps at tt and 48.5 ps at ss_1v14_50c. At ss_1v14_50c sr is
+   22.5 ps, f' -0.131 and sf 339 ps, so f' sf alone is 44 ps. The comparator still adds about
+   60% to the TOA walk of the linear stages, and a latch that follows the second stage within
+   a few tens of picoseconds would need several times the current or a fraction of the node
+   capacitance. The row is left unmet with its best figures (doc/results.rst).
+
+Corrected time moved with the supply
+   The supply bench (extracted discriminator, tt_1v20_27c) moved the 10 fC hit's TOA by
+   -0.61 ps/mV and its TOT by -6.3 ps/mV over vdd -10 to +10 mV, so with f' = -0.133 the
+   corrected time moved by 1.45 ps/mV against 1 ps/mV. The released channel moved 3.7 ps/mV,
+   most of it through its larger f'. The temperature row holds at tt with 0.99 ps/K. In the
+   scratch deck the gain-stage output crossed its release level 76 ps earlier at +10 mV than
+   at -10 mV, while its rising crossing moved only 2.6 ps, so the tail of the preamplifier's
+   pulse sets the TOT's move. Two attempts did not pay:
+
+   - The preamplifier's load at 0.5 um instead of 0.25 um (width doubled, same overdrive),
+     for less channel-length modulation: the TOT moved -5.1 ps/mV, but the heavier output
+     node raised f', and the corrected time moved 1.55 ps/mV (supply bench, tt, in a
+     scratch copy of the channel).
+   - A single-ended stage twice as strong (64 uA sink): ``out`` rose 52 ps and fell 180 ps
+     earlier, and the TOT's move with the supply did not change (scratch deck).
+
+   The row is left unmet with its best figure.
+
+Code sweep flipped inside the hysteresis window
+   At ss_1v14_50c the procedure's downward code sweep at hysteresis code 2 read ``out`` high
+   at codes 129 and 128 and low again at 127. With the second stage, code 2 spans 2.5 mV,
+   more than two DAC steps, and a code step that fell into dynamic gmin stepping (a singular
+   node of the DAC tree) restarted the solution, which landed in the high state inside the
+   window. ``rshunt`` did not help, since the singular node is inside an rppd model. The
+   sweep is now a two-level .dc: for each code, sig is first pulled 10 mV plus twice the
+   hysteresis below the falling trip, where only the low state exists, and the current then
+   walks back to zero in eight steps. The same deck then read low down to code 127 and
+   high from 126, as the current sweeps predict.
+
 Channel model
 -------------
 
@@ -584,3 +865,69 @@ Preamplifier fit too slow
    with the state-space response (scipy's lsim, exact for the triangular current on a 5 ps
    grid), and only the clip level is fitted on the 100 fC pulse with the full equations.
    The fit takes about 45 s.
+
+Gain stages with two poles
+   With the second gain pair in the discriminator, g2p - g2n is the last linear stage ahead
+   of the comparator, so the block runs now read that pair in the transfer, .ac and .noise
+   runs. At tt the response falls from 17.0 to 7.0 at 1 GHz with 104 degrees of lag, more
+   than one pole gives. One pole (359 MHz) missed the complex response by 3.2% rms up to the
+   3 dB point and by 6.3% down to 0.3 of the gain, where two poles (588 MHz and 1.06 GHz)
+   miss by 0.8% and 1.3%.
+
+   court_gain_model now takes sig - thr through the first pole to an internal node, limits
+   it as ``vlimit tanh(again x / vlimit)`` and then applies the second pole. The limit sits
+   between the poles, in the second pair, because that pair sees five times the input and
+   saturates first. Both poles are fitted to the .ac response down
+   to 0.3 of the gain, the lower one first. The input noise sits on the first pole's node
+   and is scaled by the noise bandwidth of the two poles, ``pi/2 p1 p2 / (p1 + p2)``. With a
+   single pole the same bench at tt gave a TOA 6.1 ps off and a delay fit of 46.6 ps rms,
+   against 5.7 and 40.5 ps with two. The gain is small, but the second pole costs no
+   simulation time.
+
+Operating codes differ between corners
+   The procedure now takes the smallest hysteresis code at one noise sigma or more, so the
+   model bench no longer uses one pair of codes everywhere. It reads the threshold code and
+   hysteresis code of its corner from the table in court/codes.py, which the hits and supply
+   benches use as well, and the timing bench fails its operating_codes row when the
+   procedure finds other codes. On the schematic the procedure gave (131, 2) at
+   ss_1v14_50c, and on the first drawing of the cell (133, 2); on the compacted cell it gives
+   (131, 1) there, which the table now holds with (131, 1) at tt_1v20_27c and ff_1v26_50c,
+   (130, 1) at ff_1v26_m30c and (131, 2) at ss_1v14_m30c, where code 1 is 0.3 mV against a
+   sigma of 0.41 mV.
+
+Procedure stopped at ss_1v14_m30c
+   The hits bench failed at ss_1v14_m30c in the procedure's plain run, where 2 nA into sig
+   moved sig - thr by -2.2e8 V/A instead of about 7 MOhm. The cold operating point of the
+   channel at code 128 did not converge, so ngspice fell back to a transient operating point
+   that left thr at 0.25 V, because its 4.8 MOhm and 3 pF filter had not charged. Started
+   from the nodesets of the locate run (without KLU, which refuses .nodeset), the plain run
+   gave 7.1 MOhm and the procedure found codes 131 and 2. The procedure's plain run now
+   starts from those nodesets on the sparse solver itself.
+
+Model rows with the two-stage discriminator
+   The model bench took 1.8 to 2.5 minutes and 109 to 145 CPU-seconds at each corner on
+   schematics, with up to four other simulations on the machine, against 17.7 run-minutes
+   for the five corners in the last CI. The planted fault thr_filter_cap_small still fails model_agreement, with
+   55.2 ps at tt and 49.3 ps at ff_1v26_50c.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - walk_residual (ps rms)
+        - model_agreement (ps)
+      * - tt_1v20_27c
+        - 0.036
+        - 5.67
+      * - ss_1v14_m30c
+        - 0.029
+        - 0.44
+      * - ss_1v14_50c
+        - 0.057
+        - 3.76
+      * - ff_1v26_m30c
+        - 0.043
+        - 5.07
+      * - ff_1v26_50c
+        - 0.041
+        - 10.68

@@ -236,9 +236,10 @@ at every corner at the operating threshold and hysteresis code.
 Review of the released channel
 ------------------------------
 
-The released channel was read as a user would take it into a pixel matrix. One finding
-concerned the sign-off rather than the circuit; the others (the corrected hit time, supply
-ripple, power-up, code changes and the hysteresis codes) are open for later releases.
+The released channel was read as a user would take it into a pixel matrix. G6 concerned the
+sign-off rather than the circuit. G1, G2 and G5 are answered by the two-stage discriminator
+below; G3, G4 (supply ripple, power-up and code changes) and G7 (an asymmetric pulse) are open
+for the next release.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +250,32 @@ ripple, power-up, code changes and the hysteresis codes) are open for later rele
      - sev
      - fix
      - covered by, status
+   * - G1
+     - The TOT correction puts the release edge's noise into every corrected time. At 10 fC the
+       gain stage crossed its trip at 118 to 158 mV/ns but its release at 9 to 22 mV/ns, and
+       dTOA/dTOT was -0.39 to -0.43, so the corrected time jittered 54 to 124 ps against 17.7
+       to 23.6 ps raw. Most of the walk was the comparator's delay.
+     - B
+     - A second resistive-load gain stage ahead of the comparator (gain about 17 to ``g2p``
+       and ``g2n``), a 240 uA comparator tail, ``cn`` and ``cp`` drawn on the PMOS rows' poly
+       bars, the preamplifier at 900 uA for a lower raw jitter, and the smallest hysteresis
+       code of at least one sigma.
+     - timing: corrected_jitter_10fc at every corner (estimate), with sr, sf, f', the walk and
+       the release level printed; ``make noise`` at tt and ss_1v14_50c. @@G1@@
+   * - G2
+     - The corrected time drifted: -3.7 ps/mV of vdd and +4.2 ps/K at tt, because dTOA/dTOT
+       multiplied the TOT's move.
+     - M
+     - As G1, which cut f' to about -0.13.
+     - supply: corrected_drift_vdd and corrected_drift_temp at every corner. @@G2@@
+   * - G5
+     - The hysteresis code did not rise at every corner (code 2 below code 1 at ff_1v26_m30c),
+       and codes 1 and 2 gave 0.3 to 0.9 mV.
+     - M
+     - The codes step by whole fingers of the cross-coupled pairs, 5 and 8 against 16 diode
+       fingers, with switches wide enough not to degenerate them when cold. With the second
+       stage ahead, the steps at the comparator are 17 times larger.
+     - hyst: hyst_rising at every corner, smallest step printed. @@G5@@
    * - G6
      - The landed CI took 73 minutes on 8 cores, and on a machine loaded 1.5 times the channel
        and timing benches at ss_1v14_m30c passed signoff's 30-minute time-out. The
@@ -263,3 +290,58 @@ ripple, power-up, code changes and the hysteresis codes) are open for later rele
        cores and 131.1 CPU-minutes (aims 30 and 150), longest run 6.8 minutes (aim 10), every
        row within 2%, 0.5 ps or 0.02 mV of the run of commit 4c8d461 but two
        (doc/design_notes.rst, Sign-off time).
+
+Review of the sign-off budget change
+------------------------------------
+
+The restructured sign-off was read and run again with a seeded noise transient. Part of G1's
+fix proved wrong: for a pulse that scales with charge and a comparator of constant delay,
+f' sf is about sr Vth/Vrel whatever the tail, so a slower or steeper tail does not help, and
+only the comparator's walk, the hysteresis at the operating point and the raw jitter count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by, status
+   * - H1
+     - G1's fix asked for a steeper release or a TOT that grows faster with charge, which
+       leaves f' sf unchanged. The 3-sigma hysteresis rule cost up to 2.6 times the raw
+       jitter.
+     - B
+     - The comparator's walk cut by the second gain stage; the operating hysteresis code is
+       the smallest of at least one sigma; the preamplifier at 900 uA.
+     - corrected_jitter_10fc with release_sigmas printed; ``make noise`` counts edge pairs per
+       hit. @@H1@@
+   * - H2
+     - The model bench held threshold code 131 and hysteresis code 2 as the operating point
+       at every corner, which nothing checked.
+     - M
+     - The operating codes of every corner stand in one table (court/codes.py), which the
+       hits, supply and model benches use, and the timing bench, which runs the procedure,
+       prints codes_match.
+     - operating_codes at every corner. @@H2@@
+   * - H3
+     - Two ``make layout`` at once broke each other through the kit's fixed temporary file.
+     - M
+     - The Makefile gives each layout run its own TMPDIR.
+     - 33 pairs of ``make layout`` at once in two clones all succeeded, with identical GDS
+       (doc/design_notes.rst, Two layout builds at once). Fixed.
+   * - H4
+     - KLU after gmin stepping left DAC levels up to 70 uV off, and the channel's KLU DC
+       sessions were never compared with the sparse solver.
+     - M
+     - Compared at tt_1v20_27c.
+     - @@H4@@
+   * - H5
+     - The estimate read at the gain stage understated the corrected time of a seeded noise
+       transient by 25 to 35%, because ``out`` fell 3.1 ns after the gain stage passed its
+       release level.
+     - B
+     - The comparator now decides within about 0.5 ns of the rising trip; the estimate is
+       checked against ``make noise`` at tt and ss_1v14_50c.
+     - @@H5@@

@@ -40,10 +40,21 @@ def size(value):
 
 # vias with their landing pads; every pad gives the 0.05 um end cap on all sides
 
+cuts = {1: [], 2: [], 3: []}
+
+
+def cut(level, x, y):
+    """Two stubs or a stub and a stack of one net can meet on a track at nearly the same place. Their pads then
+    touch, so the second cut is left out rather than drawn overlapping the first (V2.a, V3.a)."""
+    if any(abs(x - a) < 0.41 and abs(y - b) < 0.41 for a, b in cuts[level]):
+        return
+    cuts[level].append((x, y))
+    rect(f"Via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def via(level, x, y):
-    cut, below, above = {1: ("Via1", "Metal1", "Metal2"), 2: ("Via2", "Metal2", "Metal3"),
-                         3: ("Via3", "Metal3", "Metal4")}[level]
-    rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    below, above = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}[level]
+    cut(level, x, y)
     # Stubs run vertically, so the Metal2 pads are only 0.2 um wide.
     for layer in (below, above):
         half = {"Metal1": 0.105, "Metal2": 0.1}.get(layer, 0.145)
@@ -141,6 +152,9 @@ class Row:
         self.taps = {}      # gate net on a bottom bar: x positions of its stubs (default: its first gate)
         self.ties = []      # dummy gates tied to an outer strip: (island, gate index, strip index, side)
         self.bare = set()   # gate nets joined on poly alone, with contacts only where their stubs leave
+        self.rail = set()   # strip nets strapped on Metal1 down to the tap ring instead of a track
+        self.pieces = {}    # bare gate net: bar pieces as (x low, x high, [(x of a tap, "below", "above" or None)])
+        self.straps = set() # strip nets joined on Metal1 to their own net's bar
         self.height = 0.0
 
     def island(self, kind, finger, length, units, x):
@@ -154,9 +168,11 @@ class Row:
 
     def requests(self):
         wanted = [(net, x, "below" if net in self.down else "above", island)
-                  for island in self.islands for x, net in island.strips]
+                  for island in self.islands for x, net in island.strips if net not in self.rail | self.straps]
         for net, side in self.side.items():
-            if net in self.ends:
+            if net in self.pieces:
+                wanted += [(net, x, zone, "bar") for _, _, taps in self.pieces[net] for x, zone in taps if zone]
+            elif net in self.ends:
                 wanted.append((net, self.ends[net][0], self.ends[net][1], "bar"))
             else:
                 for x in self.taps.get(net) or self.gates_of(net)[:1]:
@@ -186,6 +202,31 @@ class Row:
                         ends = (y + 0.3, island.y + island.gate_bottom) if side == "bottom" else \
                             (island.y + island.gate_top, y)
                         rect("GatPoly", x - island.length / 2, ends[0], x + island.length / 2, ends[1])
+            if net in self.pieces:
+                # The drains of this net are strapped on Metal1 to the bar, so the bar carries them as well and
+                # the row needs no tracks for them.
+                straps = [(x, island) for island in self.islands for x, strip in island.strips
+                          if strip == net and net in self.straps]
+                for first, last, taps in self.pieces[net]:
+                    joined = [(x, island) for x, island in straps if first <= x <= last]
+                    inside = [g for g in xs if first <= g <= last] + [x for x, _ in taps + joined]
+                    rect("GatPoly", min(inside) - half, y, max(inside) + half, y + 0.3)
+                    for x, _ in taps:
+                        rect("Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+                        rect("Metal1", x - 0.15, y, x + 0.15, y + 0.3)
+                    for x, island in joined:
+                        rect("Metal1", x - 0.08, min(y, island.y + 0.15), x + 0.08, max(y + 0.3, island.y + 0.15))
+                        # Two rows can share a bar, and their straps can land closer than the contact space.
+                        # The second strap then joins the first one's contact on Metal1.
+                        near = [a for a, b in bar_contacts if abs(b - y) < 0.01 and abs(a - x) < 0.6]
+                        if near:
+                            rect("Metal1", min(x, near[0]) - 0.08, y, max(x, near[0]) + 0.08, y + 0.3)
+                            continue
+                        bar_contacts.append((x, y))
+                        rect("Cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+                assert all(any(first <= g <= last for first, last, _ in self.pieces[net]) for g in xs)
+                assert all(any(first <= x <= last for first, last, _ in self.pieces[net]) for x, _ in straps)
+                continue
             low, high = min(xs) - half, max(xs) + half
             if net in self.ends:
                 low, high = min(low, self.ends[net][0] - 0.15), max(high, self.ends[net][0] + 0.15)
@@ -278,6 +319,7 @@ class Zone:
 
 
 rows = []
+bar_contacts = []
 
 
 def row(name):
@@ -285,20 +327,34 @@ def row(name):
     return rows[-1]
 
 
+resistors = []
+JOINED = {"g2top"}
+
+
+def resistor(this, width, length, x_left, height, left, right):
+    """An rppd bar lying along the row, its left contact centred at x_left. Its ends go to the zone below (left) and
+    the zone above (right), except nets in JOINED, which are wired on Metal1."""
+    cell = pcell("rppd", {"w": size(width), "l": size(length), "b": "0"})
+    resistors.append((this, cell, x_left, height, width, length, left, right))
+    return x_left + length + 0.56
+
+
 # comparator tail
 tail = row("tail")
-tail.island("nmos", 3.0, 1.0, [(25, ["vss", "ctail"] * 13, ["nl"] * 25)], 4.0)
+tail.island("nmos", 3.0, 1.0, [(38, ["vss", "ctail"] * 19 + ["vss"], ["nl"] * 38)], 1.0)
 tail.side = {"nl": "bottom"}
+tail.taps = {"nl": [min(tail.gates_of("nl"), key=lambda x: abs(x - 34.5))]}
 
-# gain-stage tail and bias mirrors
+# gain-stage tails and bias mirrors
 mirrors = row("mirrors")
 mirrors.island("nmos", 2.0, 1.0, [(10, ["vss", "gtail"] * 5 + ["vss"], ["nb"] * 10)], 4.0)
-mirrors.island("nmos", 1.0, 1.0, [(1, ["pl", "vss"], ["nb"])], 19.0)
-mirrors.island("nmos", 1.0, 1.0, [(5, ["vss", "nl"] * 3, ["nl"] * 5)], 22.0)
+mirrors.island("nmos", 2.0, 1.0, [(6, ["vss", "g2tail"] * 3 + ["vss"], ["nb"] * 6)], 18.8)
+mirrors.island("nmos", 1.0, 1.0, [(1, ["pl", "vss"], ["nb"])], 28.0)
+mirrors.island("nmos", 1.0, 1.0, [(5, ["vss", "nl"] * 3, ["nl"] * 5)], 31.0)
 mirrors.side = {"nb": "bottom", "nl": "bottom"}
 mirrors.taps = {"nb": mirrors.gates_of("nb")[::4]}
 
-# gain pair: pairs of fingers in ABBA order, dummies at the ends tied to the tail
+# first gain pair: pairs of fingers in ABBA order, dummies at the ends tied to the tail
 gain = row("gain")
 A = (2, ["gtail", "gn", "gtail"], ["sig", "sig"])
 B = (2, ["gtail", "gp", "gtail"], ["thr", "thr"])
@@ -308,18 +364,42 @@ gain.side = {"thr": "bottom", "sig": "top"}
 gain.ties = [(pair, 0, 0, "bottom"), (pair, len(pair.gates) - 1, len(pair.strips) - 1, "bottom")]
 gain.taps = {"thr": gain.gates_of("thr")[::4]}
 gain.ends = {"sig": (pair.left - 0.6, "below")}
+grid = [x for x, _ in pair.gates]
 
-# comparator pair on the strip grid of the gain pair, so its stubs down to gn and gp clear the gain pair's
+
+def on_grid(x, side):
+    """The gain pair's gate position nearest x on the given side. Stubs that cross the gn and gp tracks sit there,
+    0.44 um from the gain pair's own stubs."""
+    return min(grid, key=lambda g: abs(g - x) + (100 if (g - x) * side < 0 else 0))
+
+
+# second gain pair, centred under the comparator, its gate straps leaving at opposite ends
+x0 = 16.0
+stage2 = row("stage2")
+A2 = (2, ["g2tail", "g2p", "g2tail"], ["gn", "gn"])
+B2 = (2, ["g2tail", "g2n", "g2tail"], ["gp", "gp"])
+DUMMY2 = (1, ["g2tail", "g2tail"], [None])
+pair2 = stage2.island("nmos", 2.0, 0.25, [DUMMY2] + [A2, B2, B2, A2] * 2 + [DUMMY2], x0 - 3.03)
+stage2.side = {"gp": "bottom", "gn": "top"}
+stage2.down = {"g2tail"}
+stage2.ties = [(pair2, 0, 0, "bottom"), (pair2, len(pair2.gates) - 1, len(pair2.strips) - 1, "top")]
+stage2.ends = {"gn": (on_grid(pair2.left - 0.5, -1), "below"), "gp": (on_grid(pair2.right + 0.5, 1), "below")}
+
+# first-stage loads, side by side, their gn and gp ends on gate positions of the gain pair
+load_x = grid[grid.index(stage2.ends["gp"][0]) + 1]
+resistor(stage2, 1.0, 16.0, load_x, 0.0, "gn", "vdd")
+resistor(stage2, 1.0, 16.0, load_x + 0.88, 1.9, "gp", "vdd")
+
+# comparator pair, its dummies tied to vss
 comparator = row("comparator")
-x0 = pair.strips[22][0] - 0.15
-cpair = comparator.island("nmos", 2.0, 0.5, [(1, ["cn", "ctail"], ["gp"]), (2, ["ctail", "cp", "ctail"], ["gn", "gn"]),
-                                             (2, ["ctail", "cn", "ctail"], ["gp", "gp"]), (1, ["ctail", "cp"], ["gn"])], x0)
+cpair = comparator.island("nmos", 2.0, 0.5, [(1, ["cn", "ctail"], ["g2p"]), (2, ["ctail", "cp", "ctail"], ["g2n", "g2n"]),
+                                             (2, ["ctail", "cn", "ctail"], ["g2p", "g2p"]), (1, ["ctail", "cp"], ["g2n"])], x0)
 left_dummy = comparator.island("nmos", 2.0, 0.5, [(1, ["vss", "vss"], [None])], x0 - 2.06)
 right_dummy = comparator.island("nmos", 2.0, 0.5, [(1, ["vss", "vss"], [None])], cpair.right + 0.88)
 comparator.ties = [(left_dummy, 0, 0, "bottom"), (right_dummy, 0, 1, "bottom")]
-comparator.side = {"gn": "bottom", "gp": "top"}
-comparator.ends = {"gp": (x0 + 0.15 - 0.44, "below")}
-comparator.taps = {"gn": [x for x, net in cpair.gates if net == "gn"]}
+comparator.side = {"g2p": "bottom", "g2n": "top"}
+comparator.ends = {"g2n": (x0 + 0.15 - 0.44, "below")}
+comparator.taps = {"g2p": [x for x, net in cpair.gates if net == "g2p"]}
 
 # single-ended stage sink and the small logic devices
 logic_x = x0 - 14.3
@@ -333,45 +413,63 @@ for net in ["nb", "hyst0", "hyst1", "so", "sb"]:
     comparator.side[net] = "top"
     comparator.ends[net] = (island.right + 0.45, "above")
 
-# resistor loads, side by side, their gn and gp ends on gate positions of the gain pair
-first = next(k for k, (x, _) in enumerate(pair.gates) if x > right_dummy.right + 1.0)
-resistor_cell = pcell("rppd", {"w": "1u", "l": "16u", "b": "0"})
-resistors = [(pair.gates[first][0] + 16.28, "gn"), (pair.gates[first + 1][0] + 16.28, "gp")]
+# second-stage loads side by side, joined at g2top, with the common resistor beside them
+x = right_dummy.right + 1.0
+g2top = [resistor(comparator, 1.0, 16.0, x, 0.0, "g2n", "g2top"),
+         resistor(comparator, 1.0, 16.0, x + 0.88, 1.9, "g2p", "g2top")]
+common_x = g2top[1] + 1.6
+resistor(comparator, 2.0, 11.0, common_x, 0.45, "g2top", "vdd")
 
-# comparator loads: diode (D) and cross-coupled (X) units in pairs of fingers, mirrored order, dummies tied to vdd
+# comparator loads: diode (D) and cross-coupled (X) units in pairs of fingers, blocks gated by cn and cp in ABBA
+# order, dummies tied to vdd
 loads = row("loads")
 D_N = (2, ["vdd", "cn", "vdd"], ["cn", "cn"])
 D_P = (2, ["vdd", "cp", "vdd"], ["cp", "cp"])
 X_N = (2, ["vdd", "cn", "vdd"], ["cp", "cp"])
 X_P = (2, ["vdd", "cp", "vdd"], ["cn", "cn"])
 DUMMY_P = (1, ["vdd", "vdd"], [None])
-array = loads.island("pmos", 0.15, 0.13, [DUMMY_P] + [D_N, D_P, X_N, X_P, X_P, X_N, D_P, D_N] * 4 + [DUMMY_P], 3.0)
+GATED_N = [D_N, X_P] * 4
+GATED_P = [D_P, X_N] * 4
+array = loads.island("pmos", 0.15, 0.13, [DUMMY_P] + GATED_N + GATED_P + GATED_P[::-1] + GATED_N[::-1] + [DUMMY_P], 3.0)
 loads.side = {"cn": "bottom", "cp": "top"}
-loads.ends = {"cn": (array.left - 0.45, "above"), "cp": (array.right + 0.45, "above")}
-loads.ties = [(array, 0, 0, "top"), (array, len(array.gates) - 1, len(array.strips) - 1, "bottom")]
+LINK = array.left - 0.45
+
+
+def nearest(net, x):
+    return min((strip for strip, name in array.strips if name == net), key=lambda strip: abs(strip - x))
+
+
+loads.pieces = {"cn": [(array.left, array.right, [(nearest("cn", 18.3), "below"), (LINK, None)])],
+                "cp": [(array.left, array.right, [(nearest("cp", 20.3), "below")])]}
+loads.ties = [(array, 0, 0, "top"), (array, len(array.gates) - 1, len(array.strips) - 1, "top")]
 loads.bare = {"cn", "cp"}
+loads.rail = {"vdd"}
+loads.straps = {"cn", "cp"}
 
 # switched cross-coupled pairs and the single-ended stage, all gated by cn and cp
 switched = row("switched")
-x = 3.0
-for strips, gates, count, length in [(["s0n", "cn", "s0n"], "cp", 2, 0.13), (["s0p", "cp", "s0p"], "cn", 2, 0.13),
-                                     (["s0p", "cp", "s0p"], "cn", 2, 0.13), (["s0n", "cn", "s0n"], "cp", 2, 0.13),
-                                     (["s1n", "cn", "s1n"], "cp", 2, 0.15), (["s1p", "cp", "s1p"], "cn", 2, 0.15),
-                                     (["cn", "s1n"], "cp", 1, 0.15), (["cp", "s1p"], "cn", 1, 0.15),
-                                     (["s1p", "cp", "s1p"], "cn", 2, 0.15), (["s1n", "cn", "s1n"], "cp", 2, 0.15)]:
-    island = switched.island("pmos", 0.15, length, [(count, strips, [gates] * count)], x)
+S0N = (["s0n", "cn", "s0n"], "cp")
+S0P = (["s0p", "cp", "s0p"], "cn")
+S1N = (["s1n", "cn", "s1n"], "cp")
+S1P = (["s1p", "cp", "s1p"], "cn")
+stage = switched.island("pmos", 0.15, 0.13, [(14, ["vdd", "so"] * 7 + ["vdd"], ["cn"] * 14)], 3.0)
+x = stage.right + 0.6
+for strips, gate in [S0N, S0P, (["cn", "s0n"], "cp"), (["cp", "s0p"], "cn"), S0P, S0N] + [S1N, S1P, S1P, S1N] * 2:
+    count = len(strips) - 1
+    island = switched.island("pmos", 0.15, 0.13, [(count, strips, [gate] * count)], x)
     x = island.right + 0.6
-stage = switched.island("pmos", 0.15, 0.13, [(14, ["vdd", "so"] * 7 + ["vdd"], ["cn"] * 14)], x + 0.4)
-switched.side = {"cn": "bottom", "cp": "top"}
-switched.ends = {"cn": (3.0 - 0.45, "above"), "cp": (stage.right + 0.45, "above")}
+switched.side = {"cp": "bottom", "cn": "top"}
+switched.pieces = {"cp": [(stage.left, island.right, [])], "cn": [(stage.left, island.right, [(LINK, None)])]}
 switched.bare = {"cn", "cp"}
+switched.straps = {"cn", "cp"}
 
 # hysteresis switches, comparator bias mirror and the logic devices
 top_row = row("switches")
-top_row.island("pmos", 1.0, 0.13, [(2, ["vdd", "s0n", "vdd"], ["h0b"] * 2), (2, ["vdd", "s0p", "vdd"], ["h0b"] * 2)], 24.0)
-top_row.island("pmos", 1.0, 0.13, [(3, ["s1n", "vdd", "s1n", "vdd"], ["h1b"] * 3),
-                                   (3, ["vdd", "s1p", "vdd", "s1p"], ["h1b"] * 3)], 27.6)
-top_row.island("pmos", 2.0, 1.0, [(4, ["vdd", "pl", "vdd", "nl", "vdd"], ["pl"] * 4)], 32.8)
+top_row.island("pmos", 1.0, 0.13, [(6, ["vdd", "s0n"] * 3 + ["vdd"], ["h0b"] * 6),
+                                   (6, ["vdd", "s0p"] * 3 + ["vdd"], ["h0b"] * 6)], 14.6)
+top_row.island("pmos", 1.0, 0.13, [(8, ["vdd", "s1n"] * 4 + ["vdd"], ["h1b"] * 8),
+                                   (8, ["vdd", "s1p"] * 4 + ["vdd"], ["h1b"] * 8)], 21.8)
+top_row.island("pmos", 2.0, 1.0, [(4, ["vdd", "pl", "vdd", "nl", "vdd"], ["pl"] * 4)], 31.5)
 top_row.island("pmos", 1.0, 0.13, [(1, ["h0b", "vdd"], ["hyst0"])], logic_x + 5.4)
 top_row.island("pmos", 1.0, 0.13, [(1, ["h1b", "vdd"], ["hyst1"])], logic_x + 7.1)
 top_row.island("pmos", 2.0, 0.13, [(1, ["sb", "vdd"], ["so"])], logic_x + 8.8)
@@ -380,26 +478,29 @@ top_row.side = {net: "bottom" for net in ["h0b", "h1b", "pl", "hyst0", "hyst1", 
 
 
 # Metal4 columns between the zones: net, x, zones it joins
-COLUMNS = [("nl", 28.5, [0, 1, 2, 7]), ("pl", 34.0, [2, 6, 7]), ("gtail", 10.0, [2, 3]), ("ctail", 24.5, [1, 4]),
-           ("vss", 6.0, [1, 2, 4]), ("vss", 27.0, [1, 2, 4]), ("nb", 11.2, [1, 4]),
-           ("cn", 21.0, [4, 5, 6]), ("cp", 22.0, [4, 5, 6]), ("so", 16.0, [4, 6]), ("sb", 17.0, [4, 6, 7]),
-           ("out", 18.0, [4, 7]), ("h0b", 12.0, [4, 6, 7]), ("hyst0", 12.6, [4, 6]), ("h1b", 13.5, [4, 6, 7]),
-           ("hyst1", 14.4, [4, 6]), ("s0n", 24.6, [6, 7]), ("s0p", 25.6, [6, 7]), ("s1n", 27.0, [6, 7]),
-           ("s1p", 29.5, [6, 7]), ("vdd", 9.0, [5, 6, 7]), ("vdd", 40.0, [4, 5, 6, 7])]
+COLUMNS = [("nl", 34.5, [0, 1, 2, 8]), ("pl", 32.6, [2, 7, 8]), ("gtail", 10.0, [2, 3]), ("g2tail", 22.0, [2, 3]),
+           ("ctail", 19.1, [1, 5]), ("vss", 1.64, [1, 2, 5]), ("vss", 23.0, [1, 2, 5]), ("nb", 6.84, [1, 5]),
+           ("so", 11.64, [5, 7]), ("sb", 12.64, [5, 7, 8]),
+           ("out", 13.64, [5, 8]), ("h0b", 7.64, [5, 7, 8]), ("hyst0", 8.24, [5, 7]), ("h1b", 9.14, [5, 7, 8]),
+           ("hyst1", 10.04, [5, 7]), ("s0n", 14.3, [7, 8]), ("s0p", 15.0, [7, 8]), ("s1n", 23.0, [7, 8]),
+           ("s1p", 27.0, [7, 8]), ("vdd", 4.64, [7, 8]), ("vdd", 41.0, [4, 5, 7, 8])]
 
 zones = [Zone() for _ in range(len(rows) + 1)]
-zones[6].split = {"so"}
-for index in (3, 4, 5, 6):
-    zones[index].wide = {"cn", "cp", "gn", "gp"}
+zones[7].split = {"so"}
+for index in (3, 4, 5, 6, 7):
+    zones[index].wide = {"cn", "cp", "gn", "gp", "g2n", "g2p"}
 for index, this in enumerate(rows):
     for net, x, zone, _ in this.requests():
         if zone == "below":
             zones[index].need(net, x, "above")
         else:
             zones[index + 1].need(net, x, "below")
-for x, net in resistors:
-    zones[3].need(net, x - 16.28, "above")
-    zones[4].need("vdd", x + 0.28, "below")
+for this, cell, x, height, width, length, left, right in resistors:
+    index = rows.index(this)
+    if left not in JOINED:
+        zones[index].need(left, x, "above")
+    if right not in JOINED:
+        zones[index + 1].need(right, x + length + 0.56, "below")
 for net, x, joined in COLUMNS:
     for index in joined:
         zone = zones[index]
@@ -408,10 +509,12 @@ for net, x, joined in COLUMNS:
             zone.spans[key] = (min(low, x), max(high, x))
         assert any(key.split("@")[0] == net for key in zone.spans), (net, index)
 zones[3].assign(order=["gtail", "gp", "gn"])
-zones[4].assign(order=["cn", "ctail", "cp"])
-zones[5].assign(order=["cn", "cp", "vdd"])
-zones[6].assign(order=["cn", "cp", "s0n", "s1n", "s0p", "s1p"])
-for zone in zones[:3] + zones[7:]:
+zones[4].assign(order=["vdd", "g2n", "g2p"])
+zones[5].assign(order=["cn", "ctail", "cp"])
+assert not zones[6].spans
+zones[6].assign()
+zones[7].assign(order=["cn", "cp", "s0n", "s1n", "s0p", "s1p"])
+for zone in zones[:3] + zones[8:]:
     zone.assign()
 
 
@@ -430,7 +533,7 @@ def tap_bar(kind, x1, y1, x2, y2):
 
 def stack(x, y, levels):
     for level in levels:
-        rect({1: "Via1", 2: "Via2", 3: "Via3"}[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        cut(level, x, y)
     for name in ["Metal1", "Metal2", "Metal3", "Metal4"][levels[0] - 1:levels[-1] + 1]:
         rect(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
@@ -460,20 +563,30 @@ for index, this in enumerate(rows):
         ptap = ring("ptap1", nmos, 0.8)
         ntap_bottom = ptap.top + 0.9
         y = max(y, ntap_bottom + 1.2)
+    if this is switched:
+        # The switched pairs share the cp bar on top of the load array.
+        y = loads.top_bar - 0.2
     y = this.place(y)
     this.draw_gates()
     if this.islands[0].kind == "pmos":
         boxes = [box for island in this.islands for cell, _ in island.cells for box in shapes_of(cell, "pSD")]
         rect("pSD", min(i.left for i in this.islands) - 0.18, this.y + min(b.bottom for b in boxes),
              max(i.right for i in this.islands) + 0.18, this.y + max(b.top for b in boxes))
-    if this is comparator:
-        for x, net in resistors:
-            place(resistor_cell, x, this.y + (0.0 if net == "gn" else 1.9), 1)
+    for owner, cell, x, height, width, length, left, right in resistors:
+        if owner is this:
+            place(cell, x + length + 0.28, this.y + height, 1)
 y = zones[-1].place(y)
 pmos = extent(["Activ", "GatPoly", "Metal1"], ntap_bottom + 1.0).enlarged(0.8, 0.8)
 pmos.bottom = ntap_bottom + 1.0
 ntap = ring("ntap1", pmos, 1.0)
 rect("NWell", ntap.left - 0.24, ntap.bottom - 0.24, ntap.right + 0.24, ntap.top + 0.24)
+
+# vdd rails of the load array
+for this in rows:
+    for island in this.islands:
+        for x, net in island.strips:
+            if net in this.rail:
+                rect("Metal1", x - 0.08, ntap.bottom + 0.5, x + 0.08, island.y + 0.15)
 
 # gates, stubs and columns
 for index, this in enumerate(rows):
@@ -484,10 +597,25 @@ for index, this in enumerate(rows):
             stub(net, x, this.bar_y(net), target.y(key))
         else:
             stub(net, x, what.via_height(zone == "above"), target.y(key))
-for x, net in resistors:
-    low = comparator.y + (0.0 if net == "gn" else 1.9) + 0.5
-    stub(net, x - 16.28, low, zones[3].y(net))
-    stub("vdd", x + 0.28, low, zones[4].y("vdd"))
+for this, cell, x, height, width, length, left, right in resistors:
+    index, middle = rows.index(this), this.y + height + width / 2
+    if left not in JOINED:
+        stub(left, x, middle, zones[index].y(left))
+    if right not in JOINED:
+        stub(right, x + length + 0.56, middle, zones[index + 1].y(right))
+
+# cn link between the two cn bars, left of both rows
+low, high = loads.bar_y("cn"), switched.bar_y("cn")
+rect("Metal2", LINK - 0.1, low - 0.145, LINK + 0.1, high + 0.145)
+drawn_m2.append((LINK - 0.1, low - 0.145, LINK + 0.1, high + 0.145, "cn"))
+via(1, LINK, low)
+via(1, LINK, high)
+
+# g2top: the right heads of the second-stage loads and the left head of the common resistor
+low, high = comparator.y + 0.35, comparator.y + 2.88
+rect("Metal1", g2top[0] - 0.15, low, g2top[1] + 0.15, low + 0.3)
+rect("Metal1", g2top[1] - 0.15, low, g2top[1] + 0.15, high)
+rect("Metal1", g2top[1] - 0.15, comparator.y + 1.3, common_x + 0.15, comparator.y + 1.6)
 for net, x, joined in COLUMNS:
     heights = [zones[index].y(key) for index in joined for key in zones[index].keys(net)]
     if net == "vss":

@@ -64,25 +64,32 @@ module court_threshold_model(thr, vss);
     end
 endmodule
 
-// Discriminator gain stage: gain and one pole, limited at vlimit. Its output gain
-// stands for gp - gn of the circuit, referred to vss.
+// Discriminator gain stages: gain with two poles, limited at vlimit between them.
+// mid follows sig - thr through the first pole, and the limit and the second pole
+// stand for the second stage. gain stands for g2p - g2n of the circuit, referred to vss.
 module court_gain_model(sig, thr, gain, vss);
     inout sig, thr, gain, vss;
     electrical sig, thr, gain, vss;
+    electrical mid;
 
     parameter real cin = 0.2e-12 from [0:inf);
-    parameter real again = 5.6 from (0:inf);
-    parameter real fgain = 500e6 from (0:inf);
+    parameter real again = 17 from (0:inf);
+    parameter real fgain = 600e6 from (0:inf);
+    parameter real fgain2 = 1e9 from (0:inf);
     parameter real vlimit = 0.5 from (0:inf);
-    parameter real en = 5e-9 from [0:inf);
+    parameter real en = 2e-9 from [0:inf);
 
     analog begin
         I(sig, vss) <+ ddt(cin * V(sig, vss));
         I(thr, vss) <+ ddt(cin * V(thr, vss));
 
-        I(gain, vss) <+ 2 * `M_PI * fgain * (V(gain, vss) - vlimit * tanh(again * V(sig, thr) / vlimit))
+        // first pole, with the input noise
+        I(mid, vss) <+ 2 * `M_PI * fgain * (V(mid, vss) - V(sig, thr)) + ddt(V(mid, vss));
+        I(mid, vss) <+ white_noise(pow(2 * `M_PI * fgain * en, 2), "input");
+
+        // limit and second pole
+        I(gain, vss) <+ 2 * `M_PI * fgain2 * (V(gain, vss) - vlimit * tanh(again * V(mid, vss) / vlimit))
                         + ddt(V(gain, vss));
-        I(gain, vss) <+ white_noise(pow(2 * `M_PI * fgain * again * en, 2), "input");
     end
 endmodule
 

@@ -3,9 +3,10 @@
 .subckt court_preamp in sig vmid pb ncas vdd vss
 
 * input device and cascode
-xm1 src in vss vss sg13_lv_nmos w=128u l=0.13u ng=32
-* short L for the highest Vth, so the input rests near 0.5 V with gm near 10 mS at 600 uA
-xm2 out ncas src vss sg13_lv_nmos w=60u l=0.13u ng=15
+xm1 src in vss vss sg13_lv_nmos w=192u l=0.13u ng=48
+* short L for the highest Vth, so the input rests near 0.5 V with gm near 15 mS at 900 uA.
+* At 600 uA the jitter at the gain stages was 23 ps at ss, 50 C; at 900 uA it is 21 ps.
+xm2 out ncas src vss sg13_lv_nmos w=92u l=0.13u ng=23
 * same density as the replica diode in court_bias (1u at the unit current)
 xcn ncas vss cap_cmim w=26u l=26u
 * 1 pF holds the cascode gate still. Without it the gate follows the source
@@ -27,7 +28,7 @@ xm3 nl pb vdd vdd sg13_lv_pmos w=4u l=1u
 xm4 nl nl vss vss sg13_lv_nmos w=1u l=1u
 xm5 pd nl vss vss sg13_lv_nmos w=1u l=1u
 xm6 pd pd vdd vdd sg13_lv_pmos w=1.75u l=0.25u
-* same L and finger width as the load, 1/54 of it
+* same L and finger width as the load, 1/81 of it
 
 * load gate, filtered to vdd
 xrg pd pg vss rhigh w=0.5u l=66u
@@ -37,8 +38,8 @@ xcg pg vdd cap_cmim w=58u l=58u
 * load's Vsg holds through a supply step and the load stays a current source.
 
 * load
-xm8 out pg vdd vdd sg13_lv_pmos w=94.5u l=0.25u ng=54
-* 54 fingers of the diode, about 600 uA at tt, with 0.38 V of saturation
+xm8 out pg vdd vdd sg13_lv_pmos w=141.75u l=0.25u ng=81
+* 81 fingers of the diode, about 900 uA at tt, with 0.38 V of saturation
 * margin at tt for the pulse and the sensor leakage
 
 * output coupling

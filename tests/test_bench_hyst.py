@@ -84,3 +84,24 @@ def test_offset_with_missing_code0_edge_fails(tmp_path):
     # the falling trip at code 0 lies below the triangle
     run = sweep(tmp_path, hyst_base="30m", hyst_offset="-30m")
     assert run.fails("offset_abs_mv") and run.fails("low_mv")
+
+
+@pytest.mark.parametrize("changes, rising, smallest", [
+    ({}, 1, 1.0),
+    (dict(hyst_step0="0.1m"), 0, 0.1),
+    (dict(hyst_base="0.3m", hyst_step0="1m", hyst_step1="1.05m"), 0, 0.05),
+    (dict(hyst_base="3.3m", hyst_step0="-1m", hyst_step1="-2m"), 0, -1.0),
+], ids=["rising", "small_first_step", "small_middle_step", "falling"])
+def test_rising_codes_and_smallest_step(tmp_path, changes, rising, smallest):
+    run = sweep(tmp_path, **changes)
+    figures = run.clean("hyst_rising", "min_step_mv")
+    assert figures["hyst_rising"] == rising
+    assert figures["min_step_mv"] == pytest.approx(smallest, abs=0.05)
+    assert run.fails("hyst_rising") == (rising == 0)
+
+
+def test_missing_code_is_not_rising(tmp_path):
+    # codes 2 and 3 are wider than the triangle and read 1000 mV
+    run = sweep(tmp_path, hyst_step1="90m")
+    assert run.figures["hyst_rising"] == 0
+    assert run.fails("hyst_rising")

@@ -1,9 +1,13 @@
+import re
+
 import numpy as np
 import pytest
 
-from court.blocks import Edge, PulseRecord, cut_pulse, delay_edges, edge_delays, stimulus_points
+from court.blocks import (GAIN_MINUS, GAIN_PLUS, Edge, PulseRecord, cut_pulse, delay_edges, edge_delays,
+                          stimulus_points)
+from court.codes import OPERATING_CODES, codes_match, operating_codes
 from court.model import hit_arrival, hit_edges
-from court.ngspice import SpiceError
+from court.ngspice import SpiceError, project_root
 
 TIME = np.arange(0, 100e-9, 5e-12)
 
@@ -143,3 +147,33 @@ def test_hit_arrival_refuses_a_fall_a_second_rise_or_no_rise():
         hit_arrival(TIME, out_with((0, 200e-9)), 0.6, 3e-9, 10e-15)
     with pytest.raises(SpiceError):
         hit_arrival(TIME, out_with((1e-9, 200e-9)), 0.6, 3e-9, 10e-15)
+
+
+# node read as the gain stages' output
+
+def test_gain_nodes_drive_the_comparator_pair():
+    lines = (project_root() / "spice" / "court_disc.spice").read_text().splitlines()
+    # gates of the NMOS devices that drain into a comparator output
+    gates = {fields[2] for fields in (line.split() for line in lines)
+             if len(fields) > 5 and fields[0].lower().startswith("xm") and fields[1] in ("cn", "cp")
+             and fields[5].startswith("sg13_lv_nmos")}
+    assert gates == {GAIN_PLUS.split(".")[-1], GAIN_MINUS.split(".")[-1]}
+
+
+# operating codes of the model bench
+
+def test_operating_codes_cover_the_locked_corners():
+    text = (project_root() / "signoff" / "court.limits.toml").read_text()
+    corners = set(re.findall(r'^name = "(\w+_\d+v\d+_m?\d+c)"', text, flags=re.M))
+    assert len(corners) == 5
+    assert set(OPERATING_CODES) == corners
+    for threshold_code, hyst_code in OPERATING_CODES.values():
+        assert 0 <= threshold_code <= 255 and 0 <= hyst_code <= 3
+    assert operating_codes("tt_1v20_27c") == OPERATING_CODES["tt_1v20_27c"]
+    with pytest.raises(SpiceError):
+        operating_codes("tt_1v20_25c")
+    code, hyst = OPERATING_CODES["tt_1v20_27c"]
+    assert codes_match("tt_1v20_27c", code, hyst) == 1
+    assert codes_match("tt_1v20_27c", code + 1, hyst) == 0
+    assert codes_match("tt_1v20_27c", code, hyst + 1) == 0
+    assert codes_match("nokit_corner", code, hyst) == 0

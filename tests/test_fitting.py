@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from court import fitting
 from court.blocks import Edge, PulseRecord
@@ -81,43 +82,63 @@ def test_preamp_fit_refusals():
 
 # gain stage
 
-def one_pole(gain, pole, frequency):
-    return gain / (1 + 1j * frequency / pole)
+def two_poles(gain, pole, second, frequency):
+    return gain / ((1 + 1j * frequency / pole) * (1 + 1j * frequency / second))
 
 
-def test_gain_stage_fit_reads_gain_pole_limit_and_noise():
+def test_gain_stage_fit_reads_gain_poles_limit_and_noise():
     frequency = np.logspace(6, 10, 81)
-    response = one_pole(5.5, 600e6, frequency)
-    x = np.linspace(-0.15, 0.15, 301)
-    y = 0.02 + 0.7 * np.tanh(5.5 * (x - 1e-3) / 0.7)
-    stage = fitting.fit_gain_stage(frequency, response.real, response.imag, x, y, 1e-3)
-    assert stage.gain == pytest.approx(5.5, rel=1e-3)
-    assert stage.pole_hz == pytest.approx(600e6, rel=1e-3)
-    assert stage.limit_v == pytest.approx(0.7, rel=1e-3)
-    # white input noise through the pole gives back the total
+    # the poles given in either order come back lower first
+    for poles in ((600e6, 1.1e9), (1.1e9, 600e6)):
+        response = two_poles(17.0, *poles, frequency)
+        x = np.linspace(-0.15, 0.15, 301)
+        y = 0.02 + 0.55 * np.tanh(17.0 * (x - 1e-3) / 0.55)
+        stage = fitting.fit_gain_stage(frequency, response.real, response.imag, x, y, 2e-3)
+        assert stage.gain == pytest.approx(17.0, rel=1e-3)
+        assert stage.pole_hz == pytest.approx(600e6, rel=1e-3)
+        assert stage.second_pole_hz == pytest.approx(1.1e9, rel=1e-3)
+        assert stage.limit_v == pytest.approx(0.55, rel=1e-3)
+    # white input noise through both poles gives back the total
     f = np.linspace(0, 1e12, 2000001)
-    total = math.sqrt(np.trapezoid((stage.gain * stage.input_noise) ** 2 / (1 + (f / stage.pole_hz) ** 2), f))
-    assert total == pytest.approx(1e-3, rel=0.01)
+    total = math.sqrt(np.trapezoid(np.abs(stage.input_noise * stage.response(f)) ** 2, f))
+    assert total == pytest.approx(2e-3, rel=0.01)
+
+
+def test_gain_stage_fit_tells_one_pole_from_two():
+    frequency = np.logspace(6, 10, 81)
+    # one pole at 500 MHz, and a double pole at 1 GHz with its 3 dB point near 640 MHz
+    for response, first in ((two_poles(8.0, 500e6, 1e12, frequency), 500e6),
+                            (two_poles(8.0, 1e9, 1e9, frequency), 1e9)):
+        x = np.linspace(-0.15, 0.15, 31)
+        stage = fitting.fit_gain_stage(frequency, response.real, response.imag, x, np.tanh(8 * x), 1e-3)
+        assert stage.pole_hz == pytest.approx(first, rel=0.01)
+    assert stage.second_pole_hz == pytest.approx(1e9, rel=0.01)
 
 
 def test_gain_stage_fit_refusals():
     frequency = np.logspace(6, 10, 81)
     x = np.linspace(-0.15, 0.15, 31)
     y = np.tanh(5 * x)
-    weak = one_pole(0.5, 600e6, frequency)
+    weak = two_poles(0.5, 600e6, 1e9, frequency)
     with pytest.raises(FitError):
         fitting.fit_gain_stage(frequency, weak.real, weak.imag, x, y, 1e-3)
-    wide = one_pole(5, 1e12, frequency)
+    wide = two_poles(5, 1e12, 2e12, frequency)
     with pytest.raises(FitError):
         fitting.fit_gain_stage(frequency, wide.real, wide.imag, x, y, 1e-3)
-    inverted = -one_pole(5, 600e6, frequency)
+    # a run that ends before the response falls far enough to place the second pole
+    shallow = two_poles(5, 600e6, 1e9, frequency)
+    with pytest.raises(FitError):
+        fitting.fit_gain_stage(frequency[:50], shallow.real[:50], shallow.imag[:50], x, y, 1e-3)
+    inverted = -two_poles(5, 600e6, 1e9, frequency)
     with pytest.raises(FitError):
         fitting.fit_gain_stage(frequency, inverted.real, inverted.imag, x, y, 1e-3)
-    good = one_pole(5, 600e6, frequency)
+    good = two_poles(5, 600e6, 1e9, frequency)
     with pytest.raises(FitError):
         fitting.fit_gain_stage(frequency, good.real, good.imag, x, np.full_like(x, 0.1), 1e-3)
     with pytest.raises(FitError):
         fitting.fit_gain_stage(frequency, good.real, good.imag, x, y, float("nan"))
+    with pytest.raises(FitError):
+        fitting.fit_gain_stage(frequency[:-1], good.real, good.imag, x, y, 1e-3)
     garbled = good.real.copy()
     garbled[3] = np.inf
     with pytest.raises(FitError):
@@ -129,7 +150,7 @@ def test_gain_stage_fit_refusals():
 def test_fold_width_and_comparator_gain():
     assert fitting.fold_width(2.0) == pytest.approx(2 * (2 * math.sqrt(0.5) - math.atanh(math.sqrt(0.5))), rel=1e-12)
     assert fitting.fold_width(2.0) == pytest.approx(1.0657, abs=1e-4)
-    stage = GainStage(gain=5.0, pole_hz=500e6, limit_v=0.8, noise_v=1e-3)
+    stage = GainStage(gain=5.0, pole_hz=500e6, second_pole_hz=1e9, limit_v=0.8, noise_v=1e-3)
     assert fitting.comparator_gain(2.0, 1e-3, stage) == pytest.approx(1.0657 / 5e-3, rel=1e-4)
     with pytest.raises(FitError):
         fitting.fold_width(1.0)
@@ -143,7 +164,7 @@ def steps(trip=0.5e-3):
 
 
 def test_fast_comparator_leaves_the_buffer_delay_for_each_edge():
-    stage = GainStage(gain=5.0, pole_hz=1e12, limit_v=0.8, noise_v=1e-3)
+    stage = GainStage(gain=5.0, pole_hz=1e12, second_pole_hz=1e12, limit_v=0.8, noise_v=1e-3)
     comparator = Comparator(beta=2.0, tauc_rise=1e-13, tauc_fall=1e-13, trise=300e-12, tfall=700e-12)
     comparator.kc = fitting.comparator_gain(2.0, 1e-3, stage)
     rise, fall = fitting.comparator_delays(stage, comparator, steps(), step=0.1e-12, allowance=3e-9)
@@ -152,8 +173,23 @@ def test_fast_comparator_leaves_the_buffer_delay_for_each_edge():
     assert fall == pytest.approx(700e-12 * math.log(2), abs=5e-12)
 
 
+def test_delay_of_a_fast_comparator_is_the_two_pole_step_response():
+    stage = GainStage(gain=10.0, pole_hz=500e6, second_pole_hz=2e9, limit_v=100.0, noise_v=1e-3)
+    comparator = Comparator(beta=2.0, tauc_rise=1e-13, tauc_fall=1e-13, trise=1e-13, tfall=1e-13)
+    comparator.kc = fitting.comparator_gain(2.0, 1e-6, stage)
+    edge = Edge(0.0, -10e-3, 10e-3, 1e-12, 0.5e-6, 10e-3, True)
+    (delay,) = fitting.comparator_delays(stage, comparator, [edge], step=0.1e-12, allowance=3e-9)
+    # the stage output crosses zero once the step response has gone half way
+    slow, fast = 2 * math.pi * 500e6, 2 * math.pi * 2e9
+    half = brentq(lambda t: 0.5 - (fast * math.exp(-slow * t) - slow * math.exp(-fast * t)) / (fast - slow),
+                  1e-12, 5e-9)
+    assert delay == pytest.approx(half - 0.5e-12, abs=2e-12)
+    # the second pole adds about 90 ps to the first pole's 221 ps
+    assert half > math.log(2) / slow + 80e-12
+
+
 def test_comparator_fit_recovers_known_delays():
-    stage = GainStage(gain=5.0, pole_hz=500e6, limit_v=0.8, noise_v=1e-3)
+    stage = GainStage(gain=5.0, pole_hz=500e6, second_pole_hz=1e9, limit_v=0.8, noise_v=1e-3)
     known = Comparator(beta=1.02, tauc_rise=60e-12, tauc_fall=40e-12, trise=500e-12, tfall=900e-12)
     known.kc = fitting.comparator_gain(known.beta, 0.6e-3, stage)
     edges = [Edge(0.0, -10e-3, 2.3e-3, 100e-12, 0.3e-3, 2e-3, True),
@@ -170,7 +206,7 @@ def test_comparator_fit_recovers_known_delays():
 
 
 def test_comparator_fit_refusals():
-    stage = GainStage(gain=5.0, pole_hz=500e6, limit_v=0.8, noise_v=1e-3)
+    stage = GainStage(gain=5.0, pole_hz=500e6, second_pole_hz=1e9, limit_v=0.8, noise_v=1e-3)
     with pytest.raises(FitError):
         fitting.fit_comparator(stage, 0.6e-3, steps(), [1e-9])
     with pytest.raises(FitError):

@@ -1,12 +1,13 @@
 import math
 import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
-from court.plots import (PlotError, dac_curves, hyst_figure, log_figures, main, read_dac_levels, read_hysteresis,
-                         read_model_record, read_pulses, read_supply, read_walk, run_folders, spec_limit,
-                         walk_figure)
+from court.plots import (PlotError, corrected_jitter_figure, dac_curves, hyst_figure, log_figures, main,
+                         read_dac_levels, read_hysteresis, read_jitter_estimate, read_model_record, read_pulses,
+                         read_supply, read_walk, run_folders, spec_limit, walk_figure)
 
 CASES = pathlib.Path(__file__).parent / "cases" / "plots"
 
@@ -210,6 +211,63 @@ def test_limits_come_from_the_specification():
         spec_limit("hyst_low", "min")
     with pytest.raises(PlotError):
         spec_limit("nokit_row", "max")
+
+
+# jitter record
+
+JITTER_RUN = CASES / "jitter"
+JITTER_HEADER = "charge_fc,toa_ns,tot_ns,raw_ps,release_ps,f_prime,corrected_ps\n"
+
+
+def test_jitter_record():
+    rows = read_jitter_estimate(JITTER_RUN / "ss_1v14_50c" / "spec" / "jitter" / "ss_1v14_50c" / "jitter_estimate.csv")
+    assert [row["charge_fc"] for row in rows] == [6, 10, 20, 60]
+    assert math.isnan(rows[0]["corrected_ps"])
+    assert (rows[1]["raw_ps"], rows[1]["release_ps"], rows[1]["f_prime"], rows[1]["corrected_ps"]) == \
+        (30, 220, -0.35, 79.43)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("10,1.6,9.8,24,180,-0.3,56.55\n6,1.86,9.2,40,200,-0.25,58.31\n", "rising order"),
+    ("10,1.6,9.8,24,180,-0.3,56.55\n10,1.6,9.8,24,180,-0.3,56.55\n", "rising order"),
+    ("10,1.6,9.8,,180,-0.3,56.55\n", "partly blank"),
+    ("10,1.6,9.8,-24,180,-0.3,56.55\n", "not positive"),
+    ("10,1.6,9.8,24,180,0.3,56.55\n", "does not follow"),
+    ("10,1.6,9.8,180,24,-0.3,56.55\n", "does not follow"),
+    ("10,1.6,9.8,24,180,-0.3,ps\n", "not a number"),
+    ("6,,,,,,\n", "no charge that fires"),
+])
+def test_garbled_jitter_record_fails(tmp_path, lines, message):
+    path = tmp_path / "jitter_estimate.csv"
+    path.write_text(JITTER_HEADER + lines)
+    with pytest.raises(PlotError, match=message):
+        read_jitter_estimate(path)
+
+
+def test_corrected_jitter_draws_both_corners():
+    figure, _ = corrected_jitter_figure(JITTER_RUN)
+    axis = figure.axes[0]
+    labels = axis.get_legend_handles_labels()[1]
+    assert "tt_1v20_27c, corrected" in labels
+    assert "ss_1v14_50c, corrected (no pulse at 6 fC)" in labels
+    assert f"limit at 10 fC, {spec_limit('corrected_jitter_10fc', 'max'):g} ps" in labels
+    corrected = axis.get_lines()[labels.index("ss_1v14_50c, corrected (no pulse at 6 fC)")]
+    assert corrected.get_xdata().tolist() == [10, 20, 60]
+    assert corrected.get_ydata().tolist() == [79.43, 48.81, 20.87]
+    raw = axis.get_lines()[labels.index("tt_1v20_27c, raw TOA")]
+    assert raw.get_ydata().tolist() == [40, 24, 12, 4]
+    assert "extracted" in figure.texts[-1].get_text() and "estimates from .noise" in figure.texts[-1].get_text()
+
+
+def test_corrected_jitter_needs_both_corners(tmp_path):
+    shutil.copytree(JITTER_RUN / "tt_1v20_27c", tmp_path / "tt_1v20_27c")
+    with pytest.raises(PlotError, match="missing input file .*ss_1v14_50c.*jitter_estimate.csv"):
+        corrected_jitter_figure(tmp_path)
+
+
+def test_corrected_jitter_plot_is_written(tmp_path):
+    assert main(["--jitter-run", str(JITTER_RUN), "--only", "corrected_jitter", "--output", str(tmp_path)]) == 0
+    assert (tmp_path / "corrected_jitter_charge.png").stat().st_size < 300_000
 
 
 # command line

@@ -73,10 +73,11 @@ def test_solver_tolerance_steps_back_pass_larger_ones_raise():
         hysteresis(x_up, out_up, back_down, out_down, 0.6, 0.05)
 
 
-def test_operating_code_is_largest_within_three_sigma_in_any_order():
-    assert operating_hysteresis_code({0: 0.2, 1: 1.0, 2: 2.1, 3: 5.0}, sigma=0.75) == 2
-    assert operating_hysteresis_code({3: 5.0, 2: 2.1, 1: 1.0, 0: 0.2}, sigma=0.75) == 2
-    assert operating_hysteresis_code({0: 0.2, 1: 1.0, 2: 2.1, 3: 5.0}, sigma=0.34) == 1
+def test_operating_code_is_smallest_at_one_sigma_in_any_order():
+    assert operating_hysteresis_code({0: 0.05, 1: 0.8, 2: 2.1, 3: 5.0}, sigma=0.5) == 1
+    assert operating_hysteresis_code({3: 5.0, 2: 2.1, 1: 0.8, 0: 0.05}, sigma=0.5) == 1
+    assert operating_hysteresis_code({0: 0.05, 1: 0.3, 2: 1.5, 3: 4.0}, sigma=0.5) == 2
+    assert operating_hysteresis_code({0: 0.05, 1: 0.3}, sigma=0.25) == 1
 
 
 def test_bad_sweeps_raise():
@@ -88,7 +89,9 @@ def test_bad_sweeps_raise():
     with pytest.raises(ValueError):
         state_change(codes, np.zeros(10), 0.6, high=True)
     with pytest.raises(ValueError):
-        operating_hysteresis_code({0: 3.0}, sigma=0.5)
+        operating_hysteresis_code({0: 0.1, 1: 0.3}, sigma=0.5)
+    with pytest.raises(ValueError):
+        operating_hysteresis_code({0: 0.1, 1: float("nan")}, sigma=0.1)
     x = np.linspace(-1, 1, 11)
     with pytest.raises(ValueError):
         hysteresis(x, np.zeros(11), x[::-1], np.zeros(11), 0.6, 0.05)
@@ -165,3 +168,15 @@ def test_codes_in_dac():
     for bad in ((), (12.5, 3), (None, 4)):
         with pytest.raises((ValueError, TypeError)):
             codes_in_dac(bad)
+
+
+def test_rest_points_take_each_codes_last_point():
+    from court.procedure import rest_points
+    from court.ngspice import SpiceError
+    current = np.tile([-2e-6, -1e-6, 0.0], 3)
+    out = np.array([0, 0, 0.0, 0, 0, 1.2, 0, 1.2, 0.0])
+    assert list(rest_points(current, out, 3, 3)) == [0.0, 1.2, 0.0]
+    with pytest.raises(SpiceError):
+        rest_points(current[:-1], out[:-1], 3, 3)
+    with pytest.raises(SpiceError):
+        rest_points(np.tile([-2e-6, 0.0, -1e-6], 3), out, 3, 3)

@@ -11,10 +11,10 @@ rncas ncas vss 10k
 .subckt court_disc sig thr hyst0 hyst1 nb out vdd vss
 bplus plus vss v = ({gain_centre} + {gain_slope} * ((v(sig) + v(thr)) / 2 - 2 * v(vdd) / 3)) * (v(sig) - v(thr)) / 2
 bminus minus vss v = -v(plus)
-rplus plus gp 1k
-cplus gp vss {gain_pole_cap}
-rminus minus gn 1k
-cminus gn vss {gain_pole_cap}
+rplus plus g2p 1k
+cplus g2p vss {gain_pole_cap}
+rminus minus g2n 1k
+cminus g2n vss {gain_pole_cap}
 csig sig vss {gain_input_cap}
 rout out vss 1k
 .ends court_disc

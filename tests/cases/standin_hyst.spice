@@ -19,6 +19,7 @@ bout out vss v = v(state)
 
 * nodes that the bench reads at its operating point
 rgtail gtail vss 1k
+rg2tail g2tail vss 1k
 rctail ctail vss 1k
 rgn gn vss 1k
 rgp gp vss 1k

@@ -1,0 +1,2 @@
+* The cells of bench jitter
+* court_disc, extracted by Magic

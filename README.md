@@ -24,8 +24,8 @@ sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -30 to +50 C), from hand-written SPICE.
                +--------------+      court_bias (beta multiplier, start-up) feeds pb, nb, ncas
 ```
 
-The sensor pulls electrons out of `in`, and the cascoded common-source preamplifier with a
-20 kOhm feedback resistor turns the charge into a positive pulse of about 48 mV at 10 fC.
+The sensor pulls electrons out of `in`, and the cascoded common-source preamplifier (900 uA)
+with a 20 kOhm feedback resistor turns the charge into a positive pulse of about 45 mV at 10 fC.
 Its PMOS load is a current source whose gate is filtered to vdd, so a supply step leaves the
 load current alone. A 3 pF coupling capacitor and a 4.8 MOhm resistor to `vmid` put the
 pulse on the DAC's centre level with a time constant of about 16 us, so the threshold is
@@ -34,12 +34,15 @@ does, and a 60 fC hit leaves under 0.1 mV of undershoot. The DAC is a string of 
 units fed by resistors from the rails, so one step is vdd/1200 and `vmid` rests at 2/3 vdd.
 Its output filter uses the same 4.8 MOhm and 3 pF as the coupling, and `vmid` leaves the
 string through a replica of the switch tree's path, so a supply step reaches `sig` and `thr`
-alike and cancels at the discriminator. The discriminator amplifies the difference in an NMOS
-gain stage, decides in a comparator whose cross-coupled loads give a hysteresis set by
-`hyst[1:0]`, and drives `out` through a buffer. `inj` with `inj_en` high injects 50 fF times
-`vinj` (10 fC at 0.2 V) for calibration. The bias block is a constant-gm beta multiplier, so
-gains set by gm times a resistor hold over the corners, and its `nb` line carries 2 pF so that
-the comparator's flips do not disturb the bias of the next hit.
+alike and cancels at the discriminator. The discriminator amplifies the difference about 17
+times in two NMOS gain stages, decides in a comparator whose cross-coupled loads give a
+hysteresis set by `hyst[1:0]`, and drives `out` through a buffer. The second gain stage keeps
+the comparator's delay from following the size of the hit, because the hit time that a user
+takes is the TOA corrected by the TOT, and the correction multiplies the release edge's noise
+by the walk slope. `inj` with `inj_en` high injects 50 fF times `vinj` (10 fC at 0.2 V) for
+calibration. The bias block is a constant-gm beta multiplier, so gains set by gm times a
+resistor hold over the corners, and its `nb` line carries 2 pF so that the comparator's flips
+do not disturb the bias of the next hit.
 
 ## Results
 
@@ -121,21 +124,23 @@ transistors.
 | block | file | current at tt |
 |---|---|---|
 | court_bias | spice/court_bias.spice | about 55 uA (core, start-up and cascode level) |
-| court_preamp | spice/court_preamp.spice | 613 uA |
-| court_disc | spice/court_disc.spice | about 400 uA (gain stage 212, comparator 159, biasing, output stage) |
+| court_preamp | spice/court_preamp.spice | about 920 uA |
+| court_disc | spice/court_disc.spice | about 600 uA (gain stages 212 and 127, comparator 240, biasing, output stage) |
 | court_dac | spice/court_dac.spice | 10 uA (string) |
 | court_inj | spice/court_inj.spice | 0 static |
 
 spice/court_channel.spice places the five blocks with estimated wire loads between them. The
-discriminator is drawn by layout/court_disc.py (50.1 x 49.2 um, doc/court_disc_layout.png),
+discriminator is drawn by layout/court_disc.py (58.2 x 50.1 um, doc/court_disc_layout.png),
 clean in the kit's DRC and matched in LVS by signoff/court_disc.toml, and every bench that
 uses it simulates its extracted netlist (capacitance only). The other four blocks are
 schematics. The benches are in benches/ (ngspice decks) and court/ (the command benches
-`channel`, `timing`, `hits`, `operating` and `model`, and the measurement and fitting code that they
-use). The channel model is model/court_channel.va, and court/walk.py is the TOT walk
+`channel`, `timing`, `hits`, `supply`, `operating` and `model`, and the measurement and fitting code
+that they use). The operating codes of each corner are kept in court/codes.py, and court/corrected.py
+estimates the jitter of the corrected hit time. The channel model is model/court_channel.va, and court/walk.py is the TOT walk
 correction. doc/datasheet.rst is the datasheet. doc/design_review.rst holds
 the reviews of the plan and of the changes, doc/design_notes.rst the failures met while
-designing, and doc/corners.rst the short benches at crossed corners.
+designing, and doc/corners.rst the short benches at crossed corners (run on the released
+channel with one gain stage and not run again since).
 
 The kit capacitors that keep the supply and the hits out of the threshold comparison sit
 inside the cells: the load gate's 5 pF (58 x 58 um) in court_preamp, the threshold filter's
