@@ -87,47 +87,36 @@ sweep: layout model
 	  > $(SWEEP_DIR)/sweep.log 2>&1; status=$$?; cat $(SWEEP_DIR)/sweep.log; \
 	  cp $(SWEEP_DIR)/run/spec/sweep/$(SWEEP_CORNER)/*.csv $(SWEEP_DIR)/ 2>/dev/null; exit $$status
 
-# Raw and corrected jitter against charge at two corners side by side, outside sign-off. The
-# two runs share lock files in build/jitter/slots, which hold them to three ngspice processes together.
-JITTER_CORNERS := tt_1v20_27c ss_1v14_50c
+# Long records at two corners side by side, outside sign-off: raw and corrected jitter
+# against charge, and the seeded noise transient. The two runs of a record share lock files
+# in its slots folder, which hold them to three ngspice processes together.
+RECORD_CORNERS := tt_1v20_27c ss_1v14_50c
 JITTER_DIR := build/jitter
-
-jitter: layout model
-	rm -rf $(JITTER_DIR)
-	mkdir -p $(JITTER_DIR)/slots
-	{ echo "date $$(date -u +%Y-%m-%d)"; \
-	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
-	  echo "corners $(JITTER_CORNERS)"; \
-	} > $(JITTER_DIR)/run.txt
-	for corner in $(JITTER_CORNERS); do echo $$corner; done | \
-	  JITTER_SLOTS=$(abspath $(JITTER_DIR)/slots) xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
-	    signoff sim records/jitter.toml jitter --corner $$0 --samples 0 -j 1 --out $(JITTER_DIR)/$$0 \
-	      > $(JITTER_DIR)/$$0.log 2>&1; status=$$?; \
-	    echo "$$0: $$(( $$(date +%s) - start )) s, exit $$status" | tee -a $(JITTER_DIR)/run.txt; exit $$status'; status=$$?; \
-	  for corner in $(JITTER_CORNERS); do \
-	    cat $(JITTER_DIR)/$$corner.log; cat $(JITTER_DIR)/$$corner/spec/jitter/$$corner/command.log 2>/dev/null; \
-	  done; exit $$status
-
-# Seeded noise transient at two corners side by side, outside sign-off. The two runs share
-# lock files in build/noise/slots, which hold them to three ngspice processes together.
-NOISE_CORNERS := tt_1v20_27c ss_1v14_50c
 NOISE_DIR := build/noise
 
-noise: layout model
-	rm -rf $(NOISE_DIR)
-	mkdir -p $(NOISE_DIR)/slots
+# $(call two_corner_record,bench,folder,slots variable)
+define two_corner_record
+	rm -rf $(2)
+	mkdir -p $(2)/slots
 	{ echo "date $$(date -u +%Y-%m-%d)"; \
 	  echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
-	  echo "corners $(NOISE_CORNERS)"; \
-	} > $(NOISE_DIR)/run.txt
-	for corner in $(NOISE_CORNERS); do echo $$corner; done | \
-	  NOISE_SLOTS=$(abspath $(NOISE_DIR)/slots) xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
-	    signoff sim records/noise.toml noise --corner $$0 --samples 0 -j 1 --out $(NOISE_DIR)/$$0 \
-	      > $(NOISE_DIR)/$$0.log 2>&1; status=$$?; \
-	    echo "$$0: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status'; status=$$?; \
-	  for corner in $(NOISE_CORNERS); do \
-	    cat $(NOISE_DIR)/$$corner.log; cat $(NOISE_DIR)/$$corner/spec/noise/$$corner/command.log 2>/dev/null; \
+	  echo "corners $(RECORD_CORNERS)"; \
+	} > $(2)/run.txt
+	for corner in $(RECORD_CORNERS); do echo $$corner; done | \
+	  $(3)=$(abspath $(2)/slots) xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
+	    signoff sim records/$(1).toml $(1) --corner $$0 --samples 0 -j 1 --out $(2)/$$0 \
+	      > $(2)/$$0.log 2>&1; status=$$?; \
+	    echo "$$0: $$(( $$(date +%s) - start )) s, exit $$status" | tee -a $(2)/run.txt; exit $$status'; status=$$?; \
+	  for corner in $(RECORD_CORNERS); do \
+	    cat $(2)/$$corner.log; cat $(2)/$$corner/spec/$(1)/$$corner/command.log 2>/dev/null; \
 	  done; exit $$status
+endef
+
+jitter: layout model
+	$(call two_corner_record,jitter,$(JITTER_DIR),JITTER_SLOTS)
+
+noise: layout model
+	$(call two_corner_record,noise,$(NOISE_DIR),NOISE_SLOTS)
 
 # Datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run, the
 # sweep records and the jitter record. Nothing is simulated here.

@@ -3,18 +3,15 @@
 Writes jitter_estimate.csv into the run folder.
 """
 
-import csv
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-
-import numpy as np
 
 from court import ngspice, procedure
 from court.corrected import WINDOW_SPAN, corrected_jitter, hit_edges, slews, walk_slope
 from court.deck import Corner
 from court.noise_hits import Slots
+from court.sweep import write_csv
 
 CHARGES_FC = (6, 7, 8, 10, 12, 14, 17, 20, 25, 30, 40, 50, 60)
 FIGURE_CHARGES_FC = (6, 10, 20)
@@ -77,13 +74,6 @@ def rows_of(charges, found):
     return rows
 
 
-def write_csv(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        writer.writerows(rows)
-
-
 def main():
     corner = Corner()
     folder = corner.folder
@@ -97,7 +87,7 @@ def main():
         tables = list(pool.map(lambda charge: slots.run(hit, corner, folder, point, charge), CHARGES_FC))
     found = [measure(table, charge, noise_v, levels, corner.vdd / 2) for charge, table in zip(CHARGES_FC, tables)]
     rows = rows_of(CHARGES_FC, found)
-    write_csv(folder / "jitter_estimate.csv", rows)
+    write_csv(folder / "jitter_estimate.csv", COLUMNS, rows)
 
     print(NOTE)
     figures = {"threshold_code": point.threshold_code, "hyst_code": point.hyst_code,

@@ -45,7 +45,7 @@ TAIL = 20e-9
 # the gain-stage output is compared with the noiseless run in the last QUIET before each hit
 QUIET = 8e-9
 JOBS = 3
-# figures of the estimate, under either of the names that court.corrected has given them
+# figures of the estimate, under the names that court.corrected gives them
 ESTIMATE_NAMES = {"sr_ps": "sr_10fc_ps", "sf_ps": "sf_10fc_ps", "f_prime": "walk_slope_10fc",
                   "toa_jitter_ps": "toa_jitter_10fc_ps", "tot_jitter_ps": "tot_jitter_10fc_ps",
                   "corrected_10fc_ps": "corrected_jitter_10fc_ps"}

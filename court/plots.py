@@ -503,6 +503,13 @@ def jitter_figure(model_path):
         axis.plot(charge, jitter, marker="o", markersize=2.5, color=SENSOR_COLOURS[sensor], label=f"{sensor:g} pF sensor")
     limit = spec_limit("jitter_10fc", "max")
     axis.axhline(limit, color="crimson", linewidth=1.2, label=f"limit, {limit:g} ps")
+    jitter_axes(axis)
+    source = source_line([model_path], "channel model, charges that do not fire have no point")
+    return finish(figure, "Jitter against charge", source), ""
+
+
+def jitter_axes(axis):
+    """Log axes of jitter against charge."""
     axis.set_xscale("log")
     axis.set_yscale("log")
     plain_ticks(axis.xaxis)
@@ -511,8 +518,6 @@ def jitter_figure(model_path):
     axis.set_ylabel("jitter (ps rms)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(loc="upper right")
-    source = source_line([model_path], "channel model, charges that do not fire have no point")
-    return finish(figure, "Jitter against charge", source), ""
 
 
 def corrected_jitter_figure(run):
@@ -535,14 +540,7 @@ def corrected_jitter_figure(run):
     limit = spec_limit("corrected_jitter_10fc", "max")
     axis.plot([10], [limit], linestyle="none", marker="v", markersize=6, color="crimson",
               label=f"limit at 10 fC, {limit:g} ps")
-    axis.set_xscale("log")
-    axis.set_yscale("log")
-    plain_ticks(axis.xaxis)
-    plain_ticks(axis.yaxis)
-    axis.set_xlabel("charge (fC)")
-    axis.set_ylabel("jitter (ps rms)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(loc="upper right")
+    jitter_axes(axis)
     source = source_line(folders.values(), f"{netlist}, estimates from .noise over the slews of noiseless hits")
     return finish(figure, "Raw and TOT-corrected jitter against charge, 3 pF sensor", source), ""
 

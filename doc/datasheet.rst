@@ -371,26 +371,25 @@ source in a footnote.
 What was not run or not met
 ---------------------------
 
-- The model's TOT differed from the circuit's by 199 to 459 ps at 10 fC in the CI run of
-  commit 4c8d461. No row judges it, the walk correction only needs a TOT that rises with
-  charge, and the model bench has since stopped its transistor transient once the TOA is in.
+- The corrected 10 fC time jitters by more than the 40 ps that the project allows at four
+  of the five corners (@@CJ@@, CI run of commit @@CI@@). The comparator's delay still adds
+  about 60% to the gain stages' own walk, and the release edge's noise enters multiplied by
+  that walk. The row stands in signoff/pending with its best figures, and the attempts are
+  in doc/design_notes.rst (Corrected hit time).
+- The corrected time moves by @@DV@@ ps/mV of supply against 1 ps/mV, and by up to
+  @@DT@@ ps/K against 2 ps/K. Both rows stand in signoff/pending.
+- The rising edge's jitter in the seeded noise transient came out 20 to 30% below the
+  estimate sr, while the TOT and the corrected time agreed with theirs. This was not looked
+  into further.
+- The long record (``make sweep``) and the crossed corners (``make crossed``, doc/corners.rst)
+  were run on the released channel with one gain stage and the 600 uA preamplifier, and not
+  again. Their figures describe that channel.
 - The model is fitted once per locked corner. It has not been fitted at the crossed corners or
   under mismatch, and it adds no noise in a transient.
-- The long record (``make sweep``) and the walk cross-check on transistors ran at tt only.
-  Their jitter figures combine the transistors' .noise totals with the model's slews, so they
-  are estimates twice over.
 - Injection was simulated at ``vinj`` = 0.2 V (10 fC) only.
-- Hysteresis codes 1 and 2 give 0.3 to 0.9 mV at the input, less than the 1 and 2 mV that the
-  plan aimed at. No row judges them, and the procedure uses code 2 at every corner.
-- The discriminator's delay at 20 mV of overdrive is 1.04 to 1.67 ns to the rising edge of
-  ``out`` and 1.32 to 2.18 ns to the falling edge over the corners, above the plan's figure, so
-  the TOA of a 10 fC hit comes 1.34 to 1.90 ns after the hit starts. The TDC sees a
-  constant offset and the walk correction removes the rest.
+- A pulse with a faster rise than fall, 40 MHz supply ripple, power-up and code changes are
+  not benched yet.
 - signoff labels every figure of signoff/court.toml "schematic", although each run simulated
   the extracted discriminator. This stands in signoff/pending as a tool row, and
   court/results.py reads each run's netlist from its cells.spice instead.
-- CI on a clean clone of commit 66e8232 took 21 minutes on 8 cores and 131.1 CPU-minutes,
-  within the aims of 30 minutes and 150 CPU-minutes but not the 20 minutes and 100
-  CPU-minutes hoped for: 20 minutes in signoff/court.toml (15 for the specification rows,
-  4 for the two planted faults, which rerun the start-up and model benches at every corner)
-  and under one in signoff/court_disc.toml. The longest run took 6.8 minutes.
+- @@CITIME@@
