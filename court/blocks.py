@@ -14,7 +14,7 @@ from court.threshold import hysteresis, trip_point
 PREAMP_HITS_3PF = ((6e-15, 3e-9), (10e-15, 28e-9), (20e-15, 53e-9), (100e-15, 78e-9))
 PREAMP_HITS_6PF = ((10e-15, 3e-9),)
 PREAMP_WINDOW = 24e-9
-PREAMP_STEP = 20e-12
+PREAMP_STEP = 40e-12
 # thr sits a few mV above sig's rest, as in the channel at its operating threshold,
 # so the discriminator loads sig as it does while a hit crosses
 PREAMP_THR_ABOVE = 4e-3
@@ -29,7 +29,7 @@ SLOPES = ()
 HIT_CHARGES = (6e-15, 10e-15, 20e-15)
 HIT_SETTLE = 3e-9
 HIT_DECIMATION = 4
-DELAY_STEP = 20e-12
+DELAY_STEP = 40e-12
 DC_SPAN = 12e-3
 DC_STEP = 0.05e-3
 TRANSFER_SPAN = 150e-3

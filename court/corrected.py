@@ -14,14 +14,15 @@ import sys
 import numpy as np
 
 from court import procedure
-from court.edges import HitWindow, crossings, edge_report, slope_at
+from court.edges import HitWindow, crossings, edge_report, tangent_at
 
 # 6 and 10 fC for the slews at both crossings, 8 and 12 fC for the walk slope around 10 fC
-# and 20 fC for the walk from 6 to 20 fC, 20 ns apart in one transient
+# and 20 fC for the walk from 6 to 20 fC, 20 ns apart in one transient. The slews are read
+# from a quadratic, which at 40 ps gave the 20 ps run's figures within 1% at tt.
 SLEW_HITS = ((6e-15, 3e-9), (10e-15, 23e-9))
 WALK_HITS = ((8e-15, 43e-9), (12e-15, 63e-9), (20e-15, 83e-9))
 STOP = 100e-9
-STEP = 20e-12
+STEP = 40e-12
 # a window from just before each hit to just before the next
 WINDOW_LEAD = 1e-9
 WINDOW_SPAN = 19e-9
@@ -53,7 +54,7 @@ def crossing(time, value, level, rising, start, stop):
     if not found:
         direction = "rising" if rising else "falling"
         raise ValueError(f"no {direction} crossing of {level:g} between {start:g} and {stop:g} s")
-    return found[0], slope_at(time, value, found[0])
+    return found[0], tangent_at(time, value, found[0])
 
 
 def hit_edges(time, out, level, hits):

@@ -35,6 +35,28 @@ def slope_at(time, value, when):
     return (value[index] - value[index - 1]) / (time[index] - time[index - 1])
 
 
+def tangent_at(time, value, when, side=2):
+    """Slope of value at one instant from a quadratic through the side samples on either side.
+
+    The secant of slope_at is off by about half a step times the curvature, which on the
+    foot of a pulse at a 20 ps step is several percent; the quadratic is not.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"instant {when} lies outside the waveform")
+    index = int(np.searchsorted(time, when))
+    low, high = index - side, index + side
+    if low < 0 or high > time.size:
+        raise ValueError(f"instant {when} lies within {side} samples of the waveform's end")
+    span = time[low:high] - when
+    if np.any(np.diff(span) <= 0):
+        raise ValueError("time must rise around the instant")
+    scale = span[-1] - span[0]
+    coefficients = np.polyfit(span / scale, value[low:high], 2)
+    return float(coefficients[1] / scale)
+
+
 @dataclass
 class HitWindow:
     name: str

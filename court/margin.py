@@ -8,7 +8,7 @@ from court.procedure import gain_stage_noise, read_nodesets, read_sweep
 from court.threshold import rising_trip_from_rest, threshold_sigmas
 
 STEP = 0.1e-3
-PAST_TRIP = 8e-3
+PAST_TRIP = 3e-3
 
 
 @dataclass

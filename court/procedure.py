@@ -33,7 +33,7 @@ FINE_STEP = 0.1e-3
 COARSE_STRIDE = 5
 # The predicted code has been within one of the trip at every corner. The wider margin is
 # tried when the narrow sweep does not hold the change of state.
-CODE_MARGINS = (3, 6)
+CODE_MARGINS = (2, 6)
 # The downward code sweep pulls sig this far below the falling trip, plus twice the
 # hysteresis, before each code, and walks back in RESET_STEPS steps.
 RESET_BELOW = 10e-3
@@ -410,10 +410,11 @@ def operating_point(corner, folder, find_offset=True):
     noise_current = (trip_current * rsig - NOISE_BACKOFF) / plain_resistance(corner, folder, nodesets)
     gain_noise = gain_stage_noise(corner, folder, "noise", noise_current, nodesets=nodesets)
 
-    # the lowest codes first: the operating code is the lowest at or above MIN_HYST_SIGMAS
+    # the lowest codes first: the operating code is the lowest at or above MIN_HYST_SIGMAS, so
+    # codes 2 and 3 are swept only while no lower code reaches it
     trips, output_trips = {}, {}
     gain = None
-    for codes in ((0, 1), (2, 3)):
+    for codes in ((0, 1), (2,), (3,)):
         found_gain, found, found_output = characterise(corner, folder, rsig, trip_current, codes)
         gain = found_gain if gain is None else gain
         trips.update(found)

@@ -11,7 +11,7 @@ import sys
 from court import corrected, ngspice, procedure
 from court.codes import codes_match
 from court.deck import Corner
-from court.edges import HitWindow, crossings, edge_report, slope_at
+from court.edges import HitWindow, crossings, edge_report, tangent_at
 from court.margin import threshold_margin
 from court.ngspice import SpiceError
 from court.noise import jitter_seconds
@@ -31,7 +31,7 @@ def jitter_ps(table, noise_v, start, stop):
     found = [t for t in crossings(time, table["gainout"], 0.0, rising=True) if start <= t <= stop]
     if not found:
         raise SpiceError(f"the gain-stage output never crosses its balance between {start:g} and {stop:g} s")
-    slew = slope_at(time, table["gainout"], found[0])
+    slew = tangent_at(time, table["gainout"], found[0])
     return jitter_seconds(noise_v, slew) * 1e12
 
 

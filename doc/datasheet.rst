@@ -126,9 +126,9 @@ other way. The procedure has four steps.
 
 The simulated procedure is ``court/procedure.py``. It sweeps a current into ``sig`` to find
 each trip, coarsely first and then in 0.1 mV steps through the cell where ``out`` switched,
-for hysteresis codes 0 and 1 (and 2 and 3 only if neither reaches one sigma). It then steps
-the DAC code from three below to three above the code that the trip predicts, or six where the
-state does not change inside three. On the way down each code is met with ``sig`` pulled below
+for hysteresis codes 0 and 1, then 2 and then 3 only while no lower code reaches one sigma. It then steps
+the DAC code from two below to two above the code that the trip predicts, or six where the
+state does not change inside two. On the way down each code is met with ``sig`` pulled below
 the falling trip, and the current then walks back to zero, so ``out`` at rest has come from
 the low state even where the hysteresis spans more than one DAC step. Each step is an ngspice
 session on the same netlist and mismatch draw. Step 1 runs only in the ``operating`` bench,
@@ -137,7 +137,7 @@ only steps 2 to 4. The codes found at each corner are kept in court/codes.py, wh
 supply and model benches use, and the timing bench fails its operating_codes row when the
 procedure finds other codes.
 
-Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 4c8d461 (extracted discriminator):
+Worked example at tt_1v20_27c, from the timing bench of the CI run of commit @@CI@@ (extracted discriminator):
 
 .. list-table::
    :header-rows: 1
@@ -147,22 +147,22 @@ Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 4c8
      - result
    * - DAC step
      - 1.000 mV
-   * - 1: offset code
-     - 129 (offset +1.0 mV)
    * - 2: input noise sigma
-     - 0.532 mV (2.81 mV at the gain-stage output, gain 5.29)
-   * - 3: hysteresis of codes 0 to 3
-     - 0, 0.30, 0.70 and 6.70 mV; three sigmas are 1.60 mV, so code 2
-   * - 4: last low code at hysteresis code 2
+     - 0.456 mV (7.97 mV at the second stage's output, gain 17.48)
+   * - 3: hysteresis of codes 0 and 1
+     - 0 and 0.70 mV; one sigma is 0.456 mV, so code 1 (codes 2 and 3 are not needed)
+   * - 4: last low code at hysteresis code 1
      - 128
    * - threshold code
-     - 128 + ceil(5 x 0.532 / 1.000) = 131
+     - 128 + ceil(5 x 0.456 / 1.000) = 131
 
-The resting ``sig - thr`` then sits 3.38 mV below the rising trip, 6.22 sigmas measured again
-by the threshold_five_sigma row. Over the five corners the procedure gave hysteresis code 2 and
-threshold code 131 every time, with sigma between 0.48 and 0.55 mV.
+The resting ``sig - thr`` then sits 3.38 mV below the rising trip, 7.31 sigmas measured again
+by the threshold_five_sigma row, and the release level 5.80 sigmas above rest. Over the five
+corners the procedure gave threshold code 131 (130 at ff_1v26_m30c) and hysteresis code 1
+(2 at ss_1v14_m30c, where code 1 gives 0.30 mV against a sigma of 0.41 mV), with sigma
+between 0.41 and 0.47 mV.
 
-The offset before trim is the centre of the two trips at hysteresis code 0. Over the 30 mismatch samples of the hyst bench in the CI run of commit 4c8d461 it was -0.81 mV on average with a sigma of 1.64 mV, from -3.83 to 2.39 mV (extracted discriminator).
+The offset before trim is the centre of the two trips at hysteresis code 0. Over the 30 mismatch samples of the hyst bench in the CI run of commit @@CI@@ it was -0.33 mV on average with a sigma of 1.17 mV, from -2.74 to 2.88 mV (extracted discriminator), and -0.62 mV without mismatch at tt. The second stage divides the comparator's own offset by the first stage's gain, so the spread is smaller than the released channel's 1.64 mV.
 The DAC spans about 128 mV either side of the baseline, so the trim never runs out.
 
 Results at every corner

@@ -697,6 +697,35 @@ Sign-off within its budget
    units), the baseline transients need their 20 ps step, every cold operating point costs
    5 to 15 s, and the planted model fault reruns the whole model bench at every corner.
 
+Sign-off time with the two-stage discriminator
+   The first whole sign-off of the two-stage channel (``make signoff`` in the working tree,
+   with three other simulations on the machine) took 36.5 minutes and 200.7 CPU-minutes for
+   signoff/court.toml alone, and the timing bench at ss_1v14_m30c ran 15.3 minutes. The
+   extracted discriminator holds 291 devices instead of 225, the preamplifier's devices are
+   half as wide again, and the timing bench gained the corrected-time hits and the supply
+   bench the drift. What changed:
+
+   - The hits and supply benches take the operating codes from court/codes.py instead of
+     running the procedure, and the timing bench holds the table to the procedure with its
+     operating_codes row. The supply steps moved from the timing bench to the supply bench.
+   - The baseline transients of the hits bench step at 40 ps instead of 20 ps. At tt
+     baseline_after_large went from 3.61 to 3.53 ps and baseline_train from 0.97 to
+     0.81 ps, and the bench from 4.9 to 3.5 minutes.
+   - The drift transients step at 40 ps instead of 20 ps: 1.465 and 1.465 ps/mV, 0.991 and
+     0.988 ps/K at tt, 6.0 against 3.4 minutes for the bench.
+   - The corrected-time hits run in one transient, 20 ns apart, at 40 ps, and the slews at the
+     crossings come from a quadratic through two samples on either side instead of the
+     secant of the two around the crossing, which at 40 ps is several percent off on the
+     foot of a pulse. At tt the corrected jitter went from 40.5 ps (two transients at 10 and
+     20 ps) to 41.3 ps (one at 20 ps, secant) and 41.6 ps (40 ps, quadratic), sr from 19.8
+     to 20.3 ps and jitter_10fc from 21.3 to 21.4 ps.
+   - The procedure sweeps hysteresis code 2 alone, and code 3 only if code 2 stays under one
+     sigma, which spares ss_1v14_m30c one sweep.
+   - The model bench's preamplifier and discriminator runs step at 40 ps instead of 20 ps.
+     @@MODELSTEP@@
+
+   @@CITIME@@
+
 KLU in the channel's DC sessions
    After the DAC bench showed KLU leaving levels up to 70 uV off after gmin stepping, we ran
    the operating procedure at tt_1v20_27c twice on one netlist, once as it stands and once

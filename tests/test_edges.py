@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from court.edges import HitWindow, crossings, edge_report, slope_at
+from court.edges import HitWindow, crossings, edge_report, slope_at, tangent_at
 
 WINDOWS = [HitWindow("inj", 0e-9, 20e-9), HitWindow("q10", 20e-9, 40e-9), HitWindow("q20", 40e-9, 60e-9)]
 
@@ -25,6 +25,26 @@ def test_slope_of_ramp():
     time = np.linspace(0, 1e-9, 101)
     assert slope_at(time, 3e7 * time, 0.5e-9) == pytest.approx(3e7)
     assert slope_at(time, -3e7 * time, 0.5e-9) == pytest.approx(-3e7)
+
+
+def test_tangent_of_a_foot_at_a_coarse_step():
+    # v = k t^3: at 0.4 ns the slope is 3 k t^2, which a 40 ps secant misses by several percent
+    time = np.arange(0, 1e-9 + 1e-15, 40e-12)
+    k = 1e27
+    when = 0.41e-9
+    exact = 3 * k * when ** 2
+    assert tangent_at(time, k * time ** 3, when) == pytest.approx(exact, rel=0.01)
+    assert abs(slope_at(time, k * time ** 3, when) / exact - 1) > 0.02
+    assert tangent_at(time, -k * time ** 3, when) == pytest.approx(-exact, rel=0.01)
+    assert tangent_at(time, 2 * k * time ** 3, when) == pytest.approx(2 * exact, rel=0.01)
+
+
+def test_tangent_needs_samples_on_both_sides():
+    time = np.linspace(0, 1e-9, 26)
+    with pytest.raises(ValueError):
+        tangent_at(time, time, 0.01e-9)
+    with pytest.raises(ValueError):
+        tangent_at(time, time, 2e-9)
 
 
 def test_one_pair_per_window_gives_three():
