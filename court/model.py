@@ -26,7 +26,7 @@ HIT_START = 3e-9
 AGREEMENT_CHARGE = 10e-15
 # the transistor transient ends once the TOA is in
 AGREEMENT_STOP = HIT_START + 5e-9
-AGREEMENT_STEP = 10e-12
+AGREEMENT_STEP = 20e-12
 CALIBRATION_CHARGES = tuple(charge * 1e-15 for charge in range(6, 21, 2))
 TEST_COUNT = 24
 TEST_SEED = 8101

@@ -576,7 +576,7 @@ def walk_figure(walk_path):
 
 # command line
 
-BENCH_OPTIONS = (("preamp", "model"), ("hyst", "hyst"), ("supply", "timing"), ("dac", "dac"))
+BENCH_OPTIONS = (("preamp", "model"), ("hyst", "hyst"), ("supply", "supply"), ("dac", "dac"))
 PLOTS = {
     "preamp": ("preamp_pulse.png", lambda options: preamp_figure(options.preamp)),
     "hyst": ("hyst_codes.png", lambda options: hyst_figure(options.hyst)),

@@ -20,9 +20,9 @@ HITS_3PF = corrected.SLEW_HITS
 WINDOW_6FC = HitWindow("q6", 2e-9, 22e-9)
 HITS_6PF = ((10e-15, 3e-9),)
 # The 6 pF run stops shortly after the hit's gain-stage crossing (0.4 to 0.8 ns after the
-# hit starts), where the estimate reads the slew.
+# hit starts), where the estimate reads the slew from a quadratic, which holds at 20 ps.
 SLEW_AFTER = 2e-9
-SLEW_STEP = 10e-12
+SLEW_STEP = 20e-12
 
 
 def jitter_ps(table, noise_v, start, stop):

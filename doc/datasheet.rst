@@ -98,8 +98,8 @@ Operating conditions
      - 3 pF
      - 6 pF is characterised as a stretch case
    * - supply current
-     - 1.07 mA (1.28 mW at 1.2 V)
-     - tt, idle, from a transient of the channel bench in the CI run of commit 4c8d461
+     - 1.58 mA (1.89 mW at 1.2 V)
+     - tt, idle, from a transient of the channel bench in the CI run of commit @@CI@@
        (extracted discriminator)
    * - charge range
      - 6 to 100 fC
@@ -168,15 +168,17 @@ The DAC spans about 128 mV either side of the baseline, so the trim never runs o
 Results at every corner
 -----------------------
 
-The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit 66e8232 (2026-12-20, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
+The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit @@CI@@ (2026-12-21, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
 
 .. include:: results.rst
 
 The limits are those of the specification. The rows from bias_live_current on, with
 edges_operating and threshold_five_sigma, are the project's own checks of supply steps, hit
-trains, mismatch and the operating threshold. jitter_6fc and jitter_10fc_6pf are stretch rows
-and gate nothing. Every jitter figure is an estimate: the total .noise at the gain-stage output
-over the slew there at the threshold, because ngspice's devices are silent in a transient.
+trains, the corrected hit time, the hysteresis codes, mismatch and the operating threshold.
+corrected_jitter_10fc, corrected_drift_vdd and corrected_drift_temp are not met and stand in
+signoff/pending (see Hit time after correction). jitter_6fc and jitter_10fc_6pf are stretch
+rows and gate nothing. Every jitter figure is an estimate: the total .noise at the second gain
+stage's output over the slew there, because ngspice's devices are silent in a transient.
 
 Hit time after correction
 -------------------------
@@ -210,10 +212,7 @@ bench, with the codes and the walk slope held as calibrated at the corner (CI ru
 
 @@DRIFT_TEXT@@
 
-.. figure:: plots/corrected_jitter_charge.png
-
-   Raw and corrected jitter against charge at tt_1v20_27c and ss_1v14_50c (``make jitter``,
-   estimates from .noise, extracted discriminator)
+The raw and corrected jitter against charge from ``make jitter`` are in the plots below.
 
 Channel model
 -------------
@@ -298,8 +297,10 @@ dTOA/dTOT, which is larger than the raw jitter (see Hit time after correction).
 Long record and cross-checks
 ----------------------------
 
-``make sweep`` fits the model at tt as the model bench does and then records it from 1 to 100
-fC on 3 and 6 pF (build/sweep/model_record.csv). It also runs the walk correction on the
+The long record below was made on the released channel (one gain stage, 600 uA preamplifier)
+and has not been run again on the two-stage discriminator, so its figures describe that
+channel. ``make sweep`` fits the model at tt as the model bench does and then records it from
+1 to 100 fC on 3 and 6 pF (build/sweep/model_record.csv). It also runs the walk correction on the
 transistor channel, calibrated on 6, 8, ... 20 fC and judged on six of the drawn charges, and
 it injects 10 fC through ``court_inj`` against a 10 fC sensor hit. The figures below are from
 ``make sweep`` at tt_1v20_27c on commit 4c8d461 (2026-12-20), generated into doc/sweep_table.rst by ``make tables``:
@@ -333,24 +334,30 @@ fC is 1.94 ns against 1.93 ns in the timing bench at tt, but no row checks the 6
 Plots
 -----
 
-The figures are drawn by ``make plots`` (court/plots.py) from the CI run of commit 4c8d461 and the sweep of commit 4c8d461; each names its
-source in a footnote.
+The figures are drawn by ``make plots`` (court/plots.py); each names its source in a
+footnote. The preamplifier pulse, hysteresis, supply transfer and DAC figures come from the
+CI run of commit @@CI@@, the corrected jitter from ``make jitter`` on that commit, and the
+three figures of the long record from the sweep of commit 4c8d461, on the released channel.
 
 .. figure:: plots/preamp_pulse.png
 
    Preamplifier pulse at ``sig`` for 6, 10 and 20 fC on 3 pF at every corner
 
+.. figure:: plots/corrected_jitter_charge.png
+
+   Raw and corrected jitter against charge at tt_1v20_27c and ss_1v14_50c
+
 .. figure:: plots/toa_tot_charge.png
 
-   TOA and TOT against charge, model at tt with transistor points
+   TOA and TOT against charge, model at tt with transistor points (released channel)
 
 .. figure:: plots/jitter_charge.png
 
-   Jitter estimate against charge on 3 and 6 pF
+   Jitter estimate against charge on 3 and 6 pF (released channel)
 
 .. figure:: plots/walk_residual.png
 
-   Residual walk after the TOT correction
+   Residual walk after the TOT correction (released channel)
 
 .. figure:: plots/dac_transfer_dnl.png
 
@@ -366,7 +373,7 @@ source in a footnote.
 
 .. figure:: court_disc_layout.png
 
-   Discriminator layout, 50.1 x 49.2 um
+   Discriminator layout, 58.2 x 50.1 um
 
 What was not run or not met
 ---------------------------
