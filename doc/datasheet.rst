@@ -10,7 +10,7 @@ Design and operation
 --------------------
 
 The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier (900 uA) with
-20 kOhm and 27 fF in feedback turns the charge into a positive pulse of about 45 mV at ``sig``
+20 kOhm and 27 fF in feedback turns the charge into a positive pulse of about 43 mV at ``sig``
 for 10 fC on a 3 pF sensor. A 3 pF capacitor couples the pulse to ``sig``, which rests on the
 DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the output of an 8-bit
 resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the same 4.8 MOhm and
@@ -99,7 +99,7 @@ Operating conditions
      - 6 pF is characterised as a stretch case
    * - supply current
      - 1.58 mA (1.89 mW at 1.2 V)
-     - tt, idle, from a transient of the channel bench in the CI run of commit @@CI@@
+     - tt, idle, from a transient of the channel bench in the CI run of commit 21741a5
        (extracted discriminator)
    * - charge range
      - 6 to 100 fC
@@ -137,7 +137,7 @@ only steps 2 to 4. The codes found at each corner are kept in court/codes.py, wh
 supply and model benches use, and the timing bench fails its operating_codes row when the
 procedure finds other codes.
 
-Worked example at tt_1v20_27c, from the timing bench of the CI run of commit @@CI@@ (extracted discriminator):
+Worked example at tt_1v20_27c, from the timing bench of the CI run of commit 21741a5 (extracted discriminator):
 
 .. list-table::
    :header-rows: 1
@@ -162,13 +162,13 @@ corners the procedure gave threshold code 131 (130 at ff_1v26_m30c) and hysteres
 (2 at ss_1v14_m30c, where code 1 gives 0.30 mV against a sigma of 0.41 mV), with sigma
 between 0.41 and 0.47 mV.
 
-The offset before trim is the centre of the two trips at hysteresis code 0. Over the 30 mismatch samples of the hyst bench in the CI run of commit @@CI@@ it was -0.33 mV on average with a sigma of 1.17 mV, from -2.74 to 2.88 mV (extracted discriminator), and -0.62 mV without mismatch at tt. The second stage divides the comparator's own offset by the first stage's gain, so the spread is smaller than the released channel's 1.64 mV.
+The offset before trim is the centre of the two trips at hysteresis code 0. Over the 30 mismatch samples of the hyst bench in the CI run of commit 21741a5 it was -0.33 mV on average with a sigma of 1.17 mV, from -2.74 to 2.88 mV (extracted discriminator), and -0.62 mV without mismatch at tt. The second stage divides the comparator's own offset by the first stage's gain, so the spread is smaller than the released channel's 1.64 mV.
 The DAC spans about 128 mV either side of the baseline, so the trim never runs out.
 
 Results at every corner
 -----------------------
 
-The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit @@CI@@ (2026-12-21, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
+The table is from the whole ``signoff run signoff/court.toml`` of the CI run of commit 21741a5 (2026-12-21, a clean clone with an empty HOME), generated into doc/results.rst by ``make tables``. The netlist column is read from each run's cells.spice. The model rows come from the channel model, fitted at each corner to block runs with the discriminator extracted; the others are transistor runs.
 
 .. include:: results.rst
 
@@ -189,12 +189,20 @@ are the total .noise at the second gain stage's output (1 kHz to 10 GHz) over th
 slew where it crosses the comparator's rising and falling trips, read from the procedure's DC
 sweeps at the operating hysteresis code, and f' = dTOA/dTOT comes from noiseless 8 and 12 fC
 hits. The 6 fC figure takes f' from 6 and 8 fC. The release level is the threshold less the
-hysteresis, in noise sigmas above the resting ``sig - thr``. From the CI run of commit @@CI@@
+hysteresis, in noise sigmas above the resting ``sig - thr``. From the CI run of commit 21741a5
 (extracted discriminator), generated into doc/corrected_table.rst by ``make tables``:
 
 .. include:: corrected_table.rst
 
-@@CORRECTED_TEXT@@
+At 10 fC the rising crossing jitters by 17.8 to 23.3 ps (sr) and the release by 258 to 339 ps
+(sf). The walk slope f' of -0.13 to -0.17 carries 34 to 48 ps of the release into the
+corrected time, which ends at 37.4 to 50.7 ps against the project's 40 ps. The worst corner is
+ss_1v14_m30c: code 1 gives only 0.41 mV there against a sigma of 0.41 mV (0.30 mV in the
+procedure's 0.1 mV sweep), so the procedure takes code 2 (1.5 mV), and the release sits 4.9
+sigmas above rest under a threshold 8.5 sigmas up. Of the walk from 6 to 20 fC (234 to
+339 ps), about three fifths is the crossing of the gain stages and the rest the comparator's
+delay (scratch runs in doc/design_notes.rst, Corrected hit time). The released channel with
+one gain stage gave 54 to 124 ps by the same estimate. At 6 fC the estimate is 42 to 62 ps.
 
 ``make noise`` checks the estimate with a seeded noise transient at tt_1v20_27c and
 ss_1v14_50c. A series voltage source between the sensor and ``in`` carries a fixed-seed
@@ -206,11 +214,16 @@ the operating codes, and each hit's TOA, TOT and corrected time are read at ``ou
 
 The move of the corrected 10 fC time with the supply and the temperature comes from the supply
 bench, with the codes and the walk slope held as calibrated at the corner (CI run of commit
-@@CI@@, extracted discriminator, generated into doc/drift_table.rst):
+21741a5, extracted discriminator, generated into doc/drift_table.rst):
 
 .. include:: drift_table.rst
 
-@@DRIFT_TEXT@@
+Over vdd -10 to +10 mV the TOT of a 10 fC hit moves by -4.8 to -8.9 ps/mV, most of it in the
+tail of the preamplifier's pulse, and the TOA by -0.40 to -1.13 ps/mV, so the corrected time
+moves by 1.03 to 2.53 ps/mV against 1 ps/mV. Over -5 to +5 K it moves by 0.35 to 2.10 ps/K
+against 2 ps/K, the last at ss_1v14_50c. A 10 mV change of IR drop after calibration thus
+moves every corrected time by 10 to 25 ps (37 ps for the released channel at tt). Both rows
+stand in signoff/pending.
 
 The raw and corrected jitter against charge from ``make jitter`` are in the plots below.
 
@@ -253,30 +266,30 @@ with a current swept into ``sig`` from rest, then runs:
 - the preamplifier with its bias, the injector and the discriminator as load, for 6, 10, 20 and
   100 fC on 3 pF and 10 fC on 6 pF. The linear parameters are fitted to the 6 to 20 fC pulses
   at ``sig``, the clip to the 100 fC pulse;
-- the discriminator alone: its trips at the operating hysteresis code, the gain stage's
-  transfer over +-150 mV at the second stage's output, its .ac response and .noise there, and
-  its delay to both edges of ``out``
-  for steps of 2, 5 and 20 mV of overdrive and for the recorded 6, 10 and 20 fC pulses replayed
+- the discriminator alone: its trips at the operating hysteresis code, the gain stages'
+  transfer over +-150 mV to the second stage's output, their .ac response and .noise there,
+  and its delay to both edges of ``out`` for steps of 2, 5 and 20 mV of overdrive and for the
+  recorded 6, 10 and 20 fC pulses replayed
   at the operating threshold. The gain and both poles come from the .ac run, the limit from the
   transfer, and beta, the two comparator time constants and the two buffer time constants from
   the delays, with the rising edges weighing fully and the falling ones at 0.3. kc follows from
   beta and the measured hysteresis;
-- the preamplifier's input noise is set so that the model's total noise at the gain stage
-  equals the transistors'.
+- the preamplifier's input noise is set so that the model's total noise at the second gain
+  stage equals the transistors'.
 
 The model then runs one 10 fC hit, whose TOA is compared with that of one transistor channel
 transient at the same corner, threshold code and hysteresis code (model_agreement). The
 transistor transient ends 5 ns after the hit, once its TOA is in. The walk correction is
-judged on the model (walk_residual). The fitted parameters and the comparison, from the CI run of commit 66e8232, generated into doc/model_table.rst by ``make tables``:
+judged on the model (walk_residual). The fitted parameters and the comparison, from the CI run of commit 21741a5, generated into doc/model_table.rst by ``make tables``:
 
 .. include:: model_table.rst
 
 The model's TOA at 10 fC differs from the transistor channel's (extracted discriminator) by
-6.4 to 13.3 ps over the corners in the CI run of commit 66e8232. Its TOT differed by 199 to 459 ps (model minus transistors) in the CI run of commit
-4c8d461, the last whose model bench ran the transistor pulse to its end. Both fits weigh the
-rising edge over the tail: the preamplifier's first 3 ns count four times, and the falling
-delays of the discriminator count 0.3 times. The TOA is the timing figure, and the TOT only needs
-to rise with charge for the walk correction.
+7.3 to 15.7 ps over the corners in the CI run of commit 21741a5. Both fits weigh the rising edge
+over the tail: the preamplifier's first 3 ns count four times, and the falling delays of the
+discriminator count 0.3 times. The TOA is the timing figure, and the TOT only needs to rise
+with charge for the walk correction. The model's TOT was last compared with the transistors on
+the released channel (commit 4c8d461), where it came out 199 to 459 ps long.
 
 Walk correction
 ---------------
@@ -287,8 +300,8 @@ that does not rise with charge, values that are not finite and repeated charges,
 a hit whose TOT lies outside the calibrated range rather than extrapolate.
 
 In the model bench the correction is calibrated on 6, 8, ... 20 fC and judged on 24 other
-charges between 6 and 20 fC drawn with seed 8101. The walk over that range is 397 to 575 ps and
-the residual after correction is 0.03 to 0.23 ps rms over the corners (CI run of commit 66e8232), against 10 ps
+charges between 6 and 20 fC drawn with seed 8101. The walk over that range is 207 to 310 ps and
+the residual after correction is 0.025 to 0.038 ps rms over the corners (CI run of commit 21741a5), against 10 ps
 allowed. The model carries no noise in a transient, so this residual is the error of the
 correction itself. On the chip the correction also carries the noise of both edges: the
 corrected time jitters by sqrt((1 + f')^2 sr^2 + f'^2 sf^2), where f' is the walk slope
@@ -336,7 +349,7 @@ Plots
 
 The figures are drawn by ``make plots`` (court/plots.py); each names its source in a
 footnote. The preamplifier pulse, hysteresis, supply transfer and DAC figures come from the
-CI run of commit @@CI@@, the corrected jitter from ``make jitter`` on that commit, and the
+CI run of commit 21741a5, the corrected jitter from ``make jitter`` on that commit, and the
 three figures of the long record from the sweep of commit 4c8d461, on the released channel.
 
 .. figure:: plots/preamp_pulse.png
@@ -379,12 +392,12 @@ What was not run or not met
 ---------------------------
 
 - The corrected 10 fC time jitters by more than the 40 ps that the project allows at four
-  of the five corners (@@CJ@@, CI run of commit @@CI@@). The comparator's delay still adds
+  of the five corners (41.6 ps at tt_1v20_27c, 50.7 ps at ss_1v14_m30c, 49.6 ps at ss_1v14_50c and 42.3 ps at ff_1v26_m30c, against 37.4 ps at ff_1v26_50c, CI run of commit 21741a5). The comparator's delay still adds
   about 60% to the gain stages' own walk, and the release edge's noise enters multiplied by
   that walk. The row stands in signoff/pending with its best figures, and the attempts are
   in doc/design_notes.rst (Corrected hit time).
-- The corrected time moves by @@DV@@ ps/mV of supply against 1 ps/mV, and by up to
-  @@DT@@ ps/K against 2 ps/K. Both rows stand in signoff/pending.
+- The corrected time moves by 1.03 to 2.53 ps/mV of supply against 1 ps/mV, and by up to
+  2.10 ps/K against 2 ps/K. Both rows stand in signoff/pending.
 - The rising edge's jitter in the seeded noise transient came out 20 to 30% below the
   estimate sr, while the TOT and the corrected time agreed with theirs. This was not looked
   into further.
@@ -399,4 +412,8 @@ What was not run or not met
 - signoff labels every figure of signoff/court.toml "schematic", although each run simulated
   the extracted discriminator. This stands in signoff/pending as a tool row, and
   court/results.py reads each run's netlist from its cells.spice instead.
-- @@CITIME@@
+- CI on a clean clone of commit 21741a5 took 24 minutes on 8 cores and 147.8 CPU-minutes,
+  within the budget of 30 minutes and 150 CPU-minutes: 22 minutes in signoff/court.toml (16
+  for the specification rows, 5.4 for the two planted faults, which rerun the start-up and
+  model benches at every corner) and one in signoff/court_disc.toml. The longest run took 7.8
+  minutes (the timing bench at ss_1v14_m30c).

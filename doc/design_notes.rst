@@ -355,7 +355,7 @@ Floating nets of the extraction
    now, two in the released cell: ``net_30_03_20_1`` and ``net_30_91_22`` there). Magic keeps
    the region under each resistor as a node that only capacitance reaches. In the extraction
    of the compacted cell (cells.spice of the channel bench at ff_1v26_50c, CI run of commit
-   @@CI@@) each carries 3.0 to 3.4 fF, 2.5 to 3.0 fF of it to vss and at
+   21741a5) each carries 3.0 to 3.4 fF, 2.5 to 3.0 fF of it to vss and at
    most 0.11 fF to any signal net (``gn``, ``gp``, ``g2p``, ``cn``, ``sig``), against 7 to
    20 fF on those nets, so they stay harmless. They explain the 0.04 mV of step-dependent
    scatter that the hysteresis bench saw at code 3: an operating point puts them at 0 V and a
@@ -722,9 +722,30 @@ Sign-off time with the two-stage discriminator
    - The procedure sweeps hysteresis code 2 alone, and code 3 only if code 2 stays under one
      sigma, which spares ss_1v14_m30c one sweep.
    - The model bench's preamplifier and discriminator runs step at 40 ps instead of 20 ps.
-     @@MODELSTEP@@
+     At the five corners model_agreement went from 10.7, 6.6, 6.7, 10.7 and 14.8 ps to
+     10.7, 7.3, 8.7, 10.9 and 15.2 ps, walk_residual stayed at 0.025 to 0.038 ps rms, and the
+     bench went from 24.1 to 15.8 run-minutes (CI runs of commits 572b59a and b279ef8). The
+     agreement transient then went from 10 to 20 ps, with the 6 pF slew of the timing bench:
+     model_agreement 11.1, 7.3, 8.7, 11.5 and 15.7 ps, jitter_10fc_6pf within 0.4 ps (CI run of
+     commit 21741a5).
 
-   @@CITIME@@
+   The CI runs on clean clones, with nothing else on the machine, gave:
+
+   ========  ==========  ===========  ================================================
+   commit    wall (min)  CPU (min)    longest run
+   ========  ==========  ===========  ================================================
+   572b59a   28          171.8        11.0 min, timing at ss_1v14_m30c
+   b279ef8   24          151.0        8.6 min, timing at ss_1v14_m30c
+   21741a5   24          147.8        7.8 min, timing at ss_1v14_m30c
+   ========  ==========  ===========  ================================================
+
+   Between 572b59a and b279ef8 go the 40 ps steps of the drift, baseline and model block
+   runs, the single corrected-time transient with quadratic slews, the lone code 2 sweep and
+   the narrower trim and margin sweeps. 21741a5 adds the 20 ps steps of the 6 pF slew and the
+   model's agreement transient. In the last run the specification rows took 127.6
+   run-minutes: timing 24.8, supply 17.9, hits 17.9, dac 17.4, model 14.4, hyst 14.1,
+   operating 12.5, channel 5.8, the other decks 2.9. The figures of the other benches stayed
+   the same between the three runs.
 
 KLU in the channel's DC sessions
    After the DAC bench showed KLU leaving levels up to 70 uV off after gmin stepping, we ran

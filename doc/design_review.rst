@@ -261,13 +261,13 @@ for the next release.
        bars, the preamplifier at 900 uA for a lower raw jitter, and the smallest hysteresis
        code of at least one sigma.
      - timing: corrected_jitter_10fc at every corner (estimate), with sr, sf, f', the walk and
-       the release level printed; ``make noise`` at tt and ss_1v14_50c. @@G1@@
+       the release level printed; ``make noise`` at tt and ss_1v14_50c. Not met: 37.4 to 50.7 ps over the corners, 41.6 ps at tt (CI run of commit 21741a5, extracted discriminator); the seeded noise transient agrees with the estimate (``make noise``). Open in signoff/pending; attempts in doc/design_notes.rst, Corrected hit time.
    * - G2
      - The corrected time drifted: -3.7 ps/mV of vdd and +4.2 ps/K at tt, because dTOA/dTOT
        multiplied the TOT's move.
      - M
      - As G1, which cut f' to about -0.13.
-     - supply: corrected_drift_vdd and corrected_drift_temp at every corner. @@G2@@
+     - supply: corrected_drift_vdd and corrected_drift_temp at every corner. Not met: 1.03 to 2.53 ps/mV and 0.35 to 2.10 ps/K (CI run of commit 21741a5). Both open in signoff/pending.
    * - G5
      - The hysteresis code did not rise at every corner (code 2 below code 1 at ff_1v26_m30c),
        and codes 1 and 2 gave 0.3 to 0.9 mV.
@@ -275,7 +275,7 @@ for the next release.
      - The codes step by whole fingers of the cross-coupled pairs, 5 and 8 against 16 diode
        fingers, with switches wide enough not to degenerate them when cold. With the second
        stage ahead, the steps at the comparator are 17 times larger.
-     - hyst: hyst_rising at every corner, smallest step printed. @@G5@@
+     - hyst: hyst_rising at every corner, smallest step printed. Met at every corner: codes 0 to 3 give 0.05 to 0.07, 0.41 to 0.96, 1.58 to 2.76 and 3.67 to 5.81 mV, smallest step 0.34 mV at ss_1v14_m30c (CI run of commit 21741a5, extracted discriminator).
    * - G6
      - The landed CI took 73 minutes on 8 cores, and on a machine loaded 1.5 times the channel
        and timing benches at ss_1v14_m30c passed signoff's 30-minute time-out. The
@@ -316,7 +316,7 @@ only the comparator's walk, the hysteresis at the operating point and the raw ji
      - The comparator's walk cut by the second gain stage; the operating hysteresis code is
        the smallest of at least one sigma; the preamplifier at 900 uA.
      - corrected_jitter_10fc with release_sigmas printed; ``make noise`` counts edge pairs per
-       hit. @@H1@@
+       hit. The release level sits 4.2 to 5.8 sigmas above rest; every one of 40 noisy 10 fC hits at tt and at ss_1v14_50c gave exactly one edge pair at hysteresis code 1 (``make noise``). corrected_jitter_10fc is not met (see G1).
    * - H2
      - The model bench held threshold code 131 and hysteresis code 2 as the operating point
        at every corner, which nothing checked.
@@ -324,7 +324,7 @@ only the comparator's walk, the hysteresis at the operating point and the raw ji
      - The operating codes of every corner stand in one table (court/codes.py), which the
        hits, supply and model benches use, and the timing bench, which runs the procedure,
        prints codes_match.
-     - operating_codes at every corner. @@H2@@
+     - operating_codes at every corner. Met at every corner (CI run of commit 21741a5).
    * - H3
      - Two ``make layout`` at once broke each other through the kit's fixed temporary file.
      - M
@@ -336,7 +336,7 @@ only the comparator's walk, the hysteresis at the operating point and the raw ji
        sessions were never compared with the sparse solver.
      - M
      - Compared at tt_1v20_27c.
-     - @@H4@@
+     - At tt_1v20_27c the two solvers gave the same codes and trips within 6 uV, and KLU took 27% less time (doc/design_notes.rst, KLU in the channel's DC sessions). ss_1v14_m30c was not compared. Checked.
    * - H5
      - The estimate read at the gain stage understated the corrected time of a seeded noise
        transient by 25 to 35%, because ``out`` fell 3.1 ns after the gain stage passed its

@@ -25,7 +25,7 @@ sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -30 to +50 C), from hand-written SPICE.
 ```
 
 The sensor pulls electrons out of `in`, and the cascoded common-source preamplifier (900 uA)
-with a 20 kOhm feedback resistor turns the charge into a positive pulse of about 45 mV at 10 fC.
+with a 20 kOhm feedback resistor turns the charge into a positive pulse of about 43 mV at 10 fC.
 Its PMOS load is a current source whose gate is filtered to vdd, so a supply step leaves the
 load current alone. A 3 pF coupling capacitor and a 4.8 MOhm resistor to `vmid` put the
 pulse on the DAC's centre level with a time constant of about 16 us, so the threshold is
@@ -47,77 +47,83 @@ do not disturb the bias of the next hit.
 ## Results
 
 The table below is from the whole `signoff run signoff/court.toml` of a CI run (`.ci/run` on a
-clean clone of commit 66e8232, 2026-12-20), made from that run's folder by `python3 -m
+clean clone of commit 21741a5, 2026-12-21), made from that run's folder by `python3 -m
 court.results build/signoff/court signoff/court.toml ROWS`. The netlist column names what each
 row simulated, read from the run's own cells.spice files: the discriminator from its extracted
 layout (capacitance only) wherever a bench uses it, and the other four blocks as schematics.
 The last two rows come from the channel model, fitted at each corner to block runs with the
 extracted discriminator and compared there with one transistor channel transient. The jitter
-figures are estimates: the total .noise at the gain-stage output divided by the slew there at
-the threshold crossing. Rows with samples run fixed-seed mismatch at tt, and the disc_gain_span
+figures are estimates: the total .noise at the output of the discriminator's second gain stage
+over the slew there. Rows with samples run fixed-seed mismatch at tt, and the disc_gain_span
 row runs at 1.14 V and -30 C at every process corner. In that run signoff/court.toml ended
-**SIGNOFF PASS** after 20 minutes and signoff/court_disc.toml **SIGNOFF PASS** in under one.
-The whole CI took 21 minutes on 8 cores and 131.1 CPU-minutes, within the aims of 30 minutes
-and 150 CPU-minutes, and no single run took more than 6.8 minutes (doc/design_notes.rst, Sign-off
-time).
+**SIGNOFF OPEN** after 22 minutes, with three rows of the project's own not met and listed in
+signoff/pending (corrected_jitter_10fc, corrected_drift_vdd and corrected_drift_temp), and
+signoff/court_disc.toml ended **SIGNOFF PASS** in about one. The whole CI took 24 minutes on 8 cores and 147.8 CPU-minutes,
+within the budget of 30 minutes and 150 CPU-minutes, and no single run took more than 7.8
+minutes (the timing bench at ss_1v14_m30c; doc/design_notes.rst, Sign-off time).
 
 | row | unit | limit | netlist | tt_1v20_27c | ss_1v14_m30c | ss_1v14_50c | ff_1v26_m30c | ff_1v26_50c |
 |---|---|---|---|---|---|---|---|---|
 | edges_typical | edge pairs | at least 3, at most 3 | extracted court_disc | 3 |  |  |  |  |
 | edges_corners | edge pairs | at least 3, at most 3 | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
 | edges_operating | edge pairs | at least 3, at most 3 | extracted court_disc | 3 | 3 | 3 | 3 | 3 |
-| power | mW | at most 2 | extracted court_disc | 1.28 |  |  |  |  |
-| jitter_10fc | ps | at most 40 | extracted court_disc | 21.7 | 22.1 | 23.6 | 17.7 | 19.8 |
+| power | mW | at most 2 | extracted court_disc | 1.89 |  |  |  |  |
+| jitter_10fc | ps | at most 40 | extracted court_disc | 21.4 | 22.8 | 24.3 | 22.8 | 19.2 |
 | fires_6fc | 0/1 | at least 1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
-| threshold_five_sigma | sigma | at least 5 | extracted court_disc | 6.22 | 6.33 | 5.89 | 6.78 | 6.13 |
-| jitter_6fc | ps | at most 40 (stretch) | extracted court_disc | 28.4 | 30.6 | 31.9 | 23.5 | 25.2 |
-| jitter_10fc_6pf | ps | at most 40 (stretch) | extracted court_disc | 32.3 | 35.3 | 37.1 | 26.9 | 28.9 |
-| hyst_low | mV | at most 0.5 | extracted court_disc | 0.071 | 0.089 | 0.0809 | 0.0677 | 0.0643 |
-| hyst_high | mV | at least 3 | extracted court_disc | 6.9 | 5.21 | 7.52 | 5.48 | 7.52 |
-| disc_gain_span | ratio | at least 0.8 | extracted court_disc | 0.976 | 0.977 | 0.977 | 0.974 | 0.974 |
+| threshold_five_sigma | sigma | at least 5 | extracted court_disc | 7.31 | 8.46 | 6.45 | 5.89 | 7.56 |
+| jitter_6fc | ps | at most 40 (stretch) | extracted court_disc | 27.8 | 29.9 | 31.8 | 27.8 | 24.6 |
+| jitter_10fc_6pf | ps | at most 40 (stretch) | extracted court_disc | 31.1 | 33.8 | 35.7 | 30.9 | 27.4 |
+| hyst_low | mV | at most 0.5 | extracted court_disc | 0.0553 | 0.069 | 0.0636 | 0.0523 | 0.0512 |
+| hyst_high | mV | at least 3 | extracted court_disc | 5.23 | 3.67 | 5.48 | 4.12 | 5.81 |
+| disc_gain_span | ratio | at least 0.8 | extracted court_disc | 0.977 | 0.978 | 0.978 | 0.974 | 0.974 |
 | dac_dnl | LSB | at most 0.5 | schematic | 0.0124 to 0.0245 (30 samples) |  |  |  |  |
 | dac_monotonic | 0/1 | at least 1 | schematic | 1 to 1 (30 samples) |  |  |  |  |
-| dac_noise | mV rms | at most 0.1 | extracted court_disc | 0.0397 | 0.0322 | 0.0383 | 0.0403 | 0.0436 |
-| preamp_stability | deg | at least 60 | extracted court_disc | 76.3 | 74.3 | 77.6 | 73.3 | 76.7 |
+| dac_noise | mV rms | at most 0.1 | extracted court_disc | 0.0395 | 0.0321 | 0.0381 | 0.0401 | 0.0434 |
+| preamp_stability | deg | at least 60 | extracted court_disc | 84.9 | 82.1 | 85.3 | 82.4 | 85.7 |
 | bias_startup | us | at most 20 | schematic | 0.28 | 0.384 | 0.436 | 0.167 | 0.219 |
 | bias_live_current | uA | at least 5, at most 20 | schematic | 12.1 | 8.11 | 10.6 | 12.4 | 16 |
 | supply_fast_edges | edges | at least 0, at most 0 | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
 | supply_slow_edges | edges | at least 0, at most 0 | extracted court_disc | 0 | 0 | 0 | 0 | 0 |
-| supply_slow_excursion | mV | at most 1 | extracted court_disc | 0.429 | 0.465 | 0.427 | 0.401 | 0.408 |
-| baseline_after_large | ps | at most 10 | extracted court_disc | 3.03 | 2.52 | 2.59 | 3.59 | 5.02 |
-| baseline_train | ps | at most 10 | extracted court_disc | 3.21 | 2.55 | 3.8 | 1.92 | 2.53 |
-| hyst_low_mismatch | mV | at most 0.5 | extracted court_disc | 0.0695 to 0.0744 (30 samples) |  |  |  |  |
-| hyst_high_mismatch | mV | at least 3 | extracted court_disc | 4.92 to 9.68 (30 samples) |  |  |  |  |
-| offset_in_trim | mV | at most 30 | extracted court_disc | 0.076 to 3.83 (30 samples) |  |  |  |  |
+| supply_slow_excursion | mV | at most 1 | extracted court_disc | 0.428 | 0.463 | 0.425 | 0.401 | 0.407 |
+| baseline_after_large | ps | at most 10 | extracted court_disc | 3.53 | 2.07 | 2.97 | 3.56 | 4.85 |
+| baseline_train | ps | at most 10 | extracted court_disc | 0.814 | 0.753 | 1.32 | 1.46 | 0.659 |
+| corrected_jitter_10fc | ps | at most 40 | extracted court_disc | 41.6 | 50.7 | 49.6 | 42.3 | 37.4 |
+| corrected_drift_vdd | ps/mV | at most 1 | extracted court_disc | 1.46 | 2.53 | 2.29 | 1.16 | 1.03 |
+| corrected_drift_temp | ps/K | at most 2 | extracted court_disc | 0.988 | 0.471 | 2.1 | 0.347 | 1.2 |
+| hyst_rising | 0/1 | at least 1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
+| operating_codes_model | 0/1 | at least 1 | extracted court_disc | 1 | 1 | 1 | 1 | 1 |
+| hyst_low_mismatch | mV | at most 0.5 | extracted court_disc | 0.0528 to 0.0571 (30 samples) |  |  |  |  |
+| hyst_high_mismatch | mV | at least 3 | extracted court_disc | 4.52 to 5.93 (30 samples) |  |  |  |  |
+| offset_in_trim | mV | at most 30 | extracted court_disc | 0.0343 to 2.88 (30 samples) |  |  |  |  |
 | fires_6fc_mismatch | 0/1 | at least 1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
 | threshold_in_dac | 0/1 | at least 1 | extracted court_disc | 1 to 1 (5 samples) |  |  |  |  |
-| walk_residual | ps rms | at most 10 | model, fitted to runs on extracted court_disc | 0.0959 | 0.233 | 0.0781 | 0.188 | 0.0301 |
-| model_agreement | ps | at most 30 | model, fitted to runs on extracted court_disc | 9.46 | 11.9 | 6.41 | 8.04 | 13.3 |
+| walk_residual | ps rms | at most 10 | model, fitted to runs on extracted court_disc | 0.0268 | 0.0252 | 0.027 | 0.0252 | 0.0376 |
+| model_agreement | ps | at most 30 | model, fitted to runs on extracted court_disc | 11.1 | 7.29 | 8.65 | 11.5 | 15.7 |
 
 The limits are those of the specification (signoff/court.limits.toml). The rows from
-bias_live_current to threshold_in_dac, together with edges_operating and threshold_five_sigma,
-are the project's own: the supply and baseline cases of the review of the changes (doc/design_review.rst), and the
-discriminator and the operating threshold under mismatch. At the operating threshold the timing
-bench found an input noise sigma of 0.48 to 0.55 mV over the corners, hysteresis code 2 (0.3 to
-0.9 mV at the input) and threshold code 131 at every corner.
+bias_live_current to operating_codes_model, together with edges_operating and
+threshold_five_sigma, are the project's own: the supply and baseline cases of the review of the
+changes, the corrected hit time, the hysteresis codes and the operating codes of the reviews
+of the released channel (doc/design_review.rst), and the discriminator and the operating
+threshold under mismatch.
 
-In the same run, a 2 mV supply step with a 1 ns edge moved sig minus thr by at most 0.60 mV
-(0.065 to 0.074 fC per mV), and the transfer from vdd to sig minus thr was -56 to -38 dB at
-1 MHz, -27 to -23 dB at 10 MHz and -8.1 to -6.9 dB at 100 MHz.
+The channel's headline timing figure is the jitter of the TOA corrected by the TOT, estimated
+as sqrt((1 + f')^2 sr^2 + f'^2 sf^2) from the .noise at the second gain stage, its slews at
+the comparator's two trips and the walk slope f' = dTOA/dTOT of the bench's own hits. At 10 fC
+it is 37.4 to 50.7 ps over the corners (41.6 ps at tt), over the project's 40 ps at four of
+them, against 54 to 124 ps for the released channel. A seeded noise transient (`make noise`)
+agrees with the estimate at tt and ss_1v14_50c. The raw TOA jitters by 19 to 24 ps
+(jitter_10fc). The datasheet (doc/datasheet.rst, Hit time after correction) gives the figures
+behind it, and doc/design_notes.rst the attempts to close the gap.
 
-The offset before trim, the centre of the discriminator's two trips at hysteresis code 0, was
--0.54 mV without mismatch and -0.81 mV mean with a sigma of 1.64 mV over the 30 mismatch samples
-of the hyst bench (-3.83 to +2.39 mV, extracted discriminator, same run). The DAC code is its
-trim: in the five samples of the operating bench the offset code moved by up to two steps and the
-threshold code landed between 129 and 133.
-
-In the same run, the channel model (model/court_channel.va) agreed with the transistor channel's
-TOA at 10 fC (extracted discriminator) within 6.4 to 13.3 ps over the corners. On the model,
-the TOT walk correction of court/walk.py leaves 0.03 to 0.23 ps rms over 6 to 20 fC. The model's
-TOT was 0.20 to 0.46 ns longer than the transistors' in the CI run of commit 4c8d461, the last
-whose model bench ran the transistor pulse to its end. The datasheet (doc/datasheet.rst) gives
-the model's fitted parameters, the long record of `make sweep` and the cross-checks on
-transistors.
+At the operating threshold the timing bench found an input noise sigma of 0.41 to 0.47 mV over
+the corners, threshold code 131 (130 at ff_1v26_m30c) and hysteresis code 1 (0.7 to 0.9 mV at
+the input), and code 2 (1.5 mV) at ss_1v14_m30c, where code 1 stays under one sigma. The
+offset before trim, the centre of the discriminator's two trips at hysteresis code 0, was
+-0.62 mV without mismatch and -0.33 mV mean with a sigma of 1.17 mV over the 30 mismatch
+samples of the hyst bench (-2.74 to +2.88 mV). The channel model agreed with the transistor
+channel's TOA at 10 fC within 7.3 to 15.7 ps over the corners, and the TOT walk correction leaves
+0.025 to 0.038 ps rms on the model over 6 to 20 fC.
 
 ## Blocks and files
 
