@@ -225,7 +225,12 @@ against 2 ps/K, the last at ss_1v14_50c. A 10 mV change of IR drop after calibra
 moves every corrected time by 10 to 25 ps (37 ps for the released channel at tt). Both rows
 stand in signoff/pending.
 
-The raw and corrected jitter against charge from ``make jitter`` are in the plots below.
+``make jitter`` runs the same estimate on single noiseless hits from 6 to 60 fC at tt_1v20_27c
+and ss_1v14_50c, with f' from the neighbouring charges (commit 21741a5, extracted
+discriminator, build/jitter/). At 10 fC it gives 41.1 and 49.1 ps, next to the timing bench's
+41.6 and 49.6 ps. The corrected time comes under 40 ps from 12 fC at tt and from 14 fC at
+ss_1v14_50c, and reaches 16.5 and 16.8 ps at 60 fC, against a raw TOA of 10.2 and 11.7 ps.
+The curves are in the plots below.
 
 Channel model
 -------------

@@ -866,6 +866,16 @@ Corrected time moved with the supply
 
    The row is left unmet with its best figure.
 
+Corrected time moved with the temperature at ss_1v14_50c
+   The temperature row holds at four corners (0.35 to 1.20 ps/K) but not at ss_1v14_50c,
+   where the TOT moves 11.6 ps/K and the TOA 0.56 ps/K, so with f' = -0.133 the corrected
+   time moves 2.10 ps/K against 2 ps/K (CI run of commit 21741a5). The released channel moved
+   4.2 ps/K at tt. The longer preamplifier load above cut the TOT's move at tt from 7.7 to
+   5.5 ps/K, but its larger f' left the corrected time's move nearly as it was, 0.96 against
+   0.99 ps/K (supply bench, scratch copy, tt only; it was not run at ss_1v14_50c). The
+   stronger single-ended stage left the TOT's move as it was. The row is left unmet with its
+   best figure.
+
 Code sweep flipped inside the hysteresis window
    At ss_1v14_50c the procedure's downward code sweep at hysteresis code 2 read ``out`` high
    at codes 129 and 128 and low again at 127. With the second stage, code 2 spans 2.5 mV,
