@@ -168,8 +168,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`, and OpenVAF (`openvaf`) for the channel mo
 | `make crossed` | the short benches at crossed corners (corners/crossed.toml), outside sign-off, into doc/corners.rst |
 | `make model` | build/model/court_channel.osdi from model/court_channel.va with OpenVAF |
 | `make sweep` | the long record at tt (records/sweep.toml): the model from 1 to 100 fC on 3 and 6 pF and the walk correction on model and transistors, into build/sweep/ |
-| `make tables` | doc/results.rst, doc/model_table.rst and doc/sweep_table.rst for the datasheet, from the last sign-off run and the sweep |
-| `make plots` | the datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run (`PLOT_RUN=...`) and the sweep records (`PLOT_SWEEP=...`) without simulating |
+| `make noise` | the seeded noise transient at tt and ss_1v14_50c (records/noise.toml): 40 hits of 10 fC with noise shaped to the .noise density, their TOA, TOT and corrected time against the estimate, into build/noise/ |
+| `make jitter` | raw and corrected jitter estimates from 6 to 60 fC at tt and ss_1v14_50c (records/jitter.toml), into build/jitter/ |
+| `make tables` | doc/results.rst, doc/model_table.rst, doc/corrected_table.rst, doc/drift_table.rst and doc/sweep_table.rst for the datasheet, from the last sign-off run and the sweep |
+| `make plots` | the datasheet figures in doc/plots/, drawn by court/plots.py from the last sign-off run (`PLOT_RUN=...`), the sweep records (`PLOT_SWEEP=...`) and the jitter record (`JITTER_RUN=...`) without simulating |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which also lists every
