@@ -210,7 +210,38 @@ Gaussian sequence at a 10 ps step, shaped to the input-referred .noise density o
 10 GHz, so that the gain-stage output carries the .noise total. 40 hits of 10 fC then run at
 the operating codes, and each hit's TOA, TOT and corrected time are read at ``out``.
 
-@@NOISE_TABLE@@
+From ``make noise`` on the first drawing of the two-stage cell, before ``cn`` and ``cp`` were
+compacted (its estimates were 43.8 and 53.3 ps then). The corrected time's rms lies within 6%
+(tt) and 4% (ss_1v14_50c) of the estimate, inside its statistical uncertainty, so the estimate
+stands as defined. Every hit gave exactly one edge pair at hysteresis code 1, which is the
+evidence for the one-sigma rule. The TOA's own rms comes out 28 and 22% below sr, which was
+not looked into; the corrected time is set by f' sf, which the transient confirms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - tt_1v20_27c
+     - ss_1v14_50c
+   * - hits of 10 fC
+     - 40
+     - 40
+   * - edge pairs per hit (min, max)
+     - 1, 1
+     - 1, 1
+   * - TOA rms / estimate sr
+     - 14.0 +- 1.6 / 19.5 ps
+     - 17.3 +- 2.0 / 22.2 ps
+   * - TOT rms / estimate
+     - 263 +- 30 / 276 ps
+     - 332 +- 38 / 336 ps
+   * - corrected rms / estimate
+     - 41.0 +- 4.6 / 43.8 ps
+     - 51.3 +- 5.8 / 53.3 ps
+   * - corrected rms over estimate
+     - 0.94
+     - 0.96
 
 The move of the corrected 10 fC time with the supply and the temperature comes from the supply
 bench, with the codes and the walk slope held as calibrated at the corner (CI run of commit
