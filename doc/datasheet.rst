@@ -197,8 +197,8 @@ hysteresis, in noise sigmas above the resting ``sig - thr``. From the CI run of 
 At 10 fC the rising crossing jitters by 17.8 to 23.3 ps (sr) and the release by 258 to 339 ps
 (sf). The walk slope f' of -0.13 to -0.17 carries 34 to 48 ps of the release into the
 corrected time, which ends at 37.4 to 50.7 ps against the project's 40 ps. The worst corner is
-ss_1v14_m30c: code 1 gives only 0.41 mV there against a sigma of 0.41 mV (0.30 mV in the
-procedure's 0.1 mV sweep), so the procedure takes code 2 (1.5 mV), and the release sits 4.9
+ss_1v14_m30c: code 1 gives 0.41 mV in the hysteresis bench and 0.30 mV in the procedure's
+0.1 mV sweep, under the sigma of 0.41 mV, so the procedure takes code 2 (1.5 mV), and the release sits 4.9
 sigmas above rest under a threshold 8.5 sigmas up. Of the walk from 6 to 20 fC (234 to
 339 ps), about three fifths is the crossing of the gain stages and the rest the comparator's
 delay (scratch runs in doc/design_notes.rst, Corrected hit time). The released channel with
@@ -210,8 +210,8 @@ Gaussian sequence at a 10 ps step, shaped to the input-referred .noise density o
 10 GHz, so that the gain-stage output carries the .noise total. 40 hits of 10 fC then run at
 the operating codes, and each hit's TOA, TOT and corrected time are read at ``out``.
 
-From ``make noise`` on the first drawing of the two-stage cell, before ``cn`` and ``cp`` were
-compacted (its estimates were 43.8 and 53.3 ps then). The corrected time's rms lies within 6%
+The table is from ``make noise`` on the first drawing of the two-stage cell, before ``cn`` and
+``cp`` were compacted, whose estimates were 43.8 and 53.3 ps. The corrected time's rms lies within 6%
 (tt) and 4% (ss_1v14_50c) of the estimate, inside its statistical uncertainty, so the estimate
 stands as defined. Every hit gave exactly one edge pair at hysteresis code 1, which is the
 evidence for the one-sigma rule. The TOA's own rms comes out 28 and 22% below sr, which was
