@@ -210,12 +210,7 @@ Gaussian sequence at a 10 ps step, shaped to the input-referred .noise density o
 10 GHz, so that the gain-stage output carries the .noise total. 40 hits of 10 fC then run at
 the operating codes, and each hit's TOA, TOT and corrected time are read at ``out``.
 
-The table is from ``make noise`` on the first drawing of the two-stage cell, before ``cn`` and
-``cp`` were compacted, whose estimates were 43.8 and 53.3 ps. The corrected time's rms lies within 6%
-(tt) and 4% (ss_1v14_50c) of the estimate, inside its statistical uncertainty, so the estimate
-stands as defined. Every hit gave exactly one edge pair at hysteresis code 1, which is the
-evidence for the one-sigma rule. The TOA's own rms comes out 28 and 22% below sr, which was
-not looked into; the corrected time is set by f' sf, which the transient confirms.
+The table is from ``make noise`` (commit 21741a5, the final cell, extracted discriminator, build/noise/). The corrected time's rms lies within 12% (tt, 1.2 times its statistical uncertainty) and 4% (ss_1v14_50c) of the estimate, inside the 20% that the estimate must hold, so it stands as defined. Every hit gave exactly one edge pair at hysteresis code 1, which is the evidence for the one-sigma rule. The TOA's own rms comes out 31 and 26% below sr, which was not looked into; the corrected time is set by f' sf, which the transient confirms.
 
 .. list-table::
    :header-rows: 1
@@ -231,17 +226,20 @@ not looked into; the corrected time is set by f' sf, which the transient confirm
      - 1, 1
      - 1, 1
    * - TOA rms / estimate sr
-     - 14.0 +- 1.6 / 19.5 ps
-     - 17.3 +- 2.0 / 22.2 ps
+     - 14.0 +- 1.6 / 20.3 ps
+     - 17.3 +- 2.0 / 23.3 ps
    * - TOT rms / estimate
-     - 263 +- 30 / 276 ps
-     - 332 +- 38 / 336 ps
+     - 254 +- 29 / 281 ps
+     - 357 +- 40 / 340 ps
    * - corrected rms / estimate
-     - 41.0 +- 4.6 / 43.8 ps
-     - 51.3 +- 5.8 / 53.3 ps
+     - 36.7 +- 4.2 / 41.6 ps
+     - 51.4 +- 5.8 / 49.6 ps
    * - corrected rms over estimate
-     - 0.94
-     - 0.96
+     - 0.88
+     - 1.04
+
+An earlier run on the first drawing of the cell, before ``cn`` and ``cp`` were compacted, gave
+0.94 and 0.96 of its estimates (43.8 and 53.3 ps then), also with one edge pair in every hit.
 
 The move of the corrected 10 fC time with the supply and the temperature comes from the supply
 bench, with the codes and the walk slope held as calibrated at the corner (CI run of commit

@@ -344,4 +344,4 @@ only the comparator's walk, the hysteresis at the operating point and the raw ji
      - B
      - The comparator now decides within about 0.5 ns of the rising trip; the estimate is
        checked against ``make noise`` at tt and ss_1v14_50c.
-     - ``make noise``: the corrected rms was 0.94 and 0.96 of the estimate at tt and ss_1v14_50c, with every hit one edge pair (doc/datasheet.rst, Hit time after correction). Fixed; the estimate stands as defined.
+     - ``make noise`` on commit 21741a5: the corrected rms was 0.88 and 1.04 of the estimate at tt and ss_1v14_50c (36.7 +- 4.2 and 51.4 +- 5.8 ps), with one edge pair in each of 40 hits a corner (doc/datasheet.rst, Hit time after correction). Fixed; the estimate stands as defined.
