@@ -11,7 +11,8 @@ Design and operation
 
 The sensor pulls electrons out of ``in``. A cascoded common-source preamplifier (900 uA) with
 20 kOhm and 27 fF in feedback turns the charge into a positive pulse of about 43 mV at ``sig``
-for 10 fC on a 3 pF sensor. A 3 pF capacitor couples the pulse to ``sig``, which rests on the
+for 10 fC on a 3 pF sensor (tt, preamplifier run of the model bench in the CI run of commit
+21741a5, extracted discriminator as load). A 3 pF capacitor couples the pulse to ``sig``, which rests on the
 DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the output of an 8-bit
 resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the same 4.8 MOhm and
 3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The discriminator amplifies

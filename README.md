@@ -25,7 +25,7 @@ sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -30 to +50 C), from hand-written SPICE.
 ```
 
 The sensor pulls electrons out of `in`, and the cascoded common-source preamplifier (900 uA)
-with a 20 kOhm feedback resistor turns the charge into a positive pulse of about 43 mV at 10 fC.
+with a 20 kOhm feedback resistor turns the charge into a positive pulse of about 43 mV at 10 fC (tt, model bench of the CI run of commit 21741a5).
 Its PMOS load is a current source whose gate is filtered to vdd, so a supply step leaves the
 load current alone. A 3 pF coupling capacitor and a 4.8 MOhm resistor to `vmid` put the
 pulse on the DAC's centre level with a time constant of about 16 us, so the threshold is
