@@ -15,9 +15,13 @@ for 10 fC on a 3 pF sensor (tt, preamplifier run of the model bench in the CI ru
 21741a5, extracted discriminator as load). A 3 pF capacitor couples the pulse to ``sig``, which rests on the
 DAC's centre level ``vmid`` through 4.8 MOhm. The threshold ``thr`` is the output of an 8-bit
 resistor-string DAC with steps of about 1 mV (vdd/1200), filtered by the same 4.8 MOhm and
-3 pF, so a supply move reaches ``sig`` and ``thr`` alike. The discriminator amplifies
-``sig - thr`` about 17 times in two NMOS gain stages with rppd loads and decides in a
-comparator whose hysteresis is set by ``hyst[1:0]``. ``out`` drives one kit inverter.
+3 pF, so a slow supply move (below about 1 MHz) reaches ``sig`` and ``thr`` alike and cancels
+at the discriminator. Faster moves do not cancel: the supply bench of the CI run of commit
+831b6b8 (extracted discriminator) gives -25.5 to -21.7 dB from vdd to ``sig - thr`` at 10 MHz
+and -8.0 to -6.3 dB at 100 MHz over the corners (-52.4 to -36.3 dB at 1 MHz; plot Transfer
+from vdd to ``sig - thr``). The discriminator amplifies ``sig - thr`` about 17 times in two
+NMOS gain stages with rppd loads and decides in a comparator whose hysteresis is set by
+``hyst[1:0]``. ``out`` drives one kit inverter.
 
 The user's hit time is the TOA corrected by the TOT, and its jitter is the channel's headline
 timing figure. The correction takes the TOA's walk away but adds the release edge's noise,
@@ -109,8 +113,16 @@ Operating conditions
 Setting the threshold
 ---------------------
 
-The threshold is set per channel after power-up. The DAC code is the trim: the discriminator's offset is not corrected in any
-other way. The procedure has four steps.
+The threshold is set per channel after power-up. After power-up, and after any interruption of
+the supply, ``out`` stays high and the channel does not fire until ``sig`` and ``thr`` have
+settled on their 4.8 MOhm resistors, whose time constant with the 3 pF capacitors is about
+16 us at tt by design (spice/court_preamp.spice) and longer at ss and when cold. The
+procedure must wait many of those time constants before step 1. The same filter follows every
+DAC code change, so after each DAC step it must wait several time constants before it reads
+``out``.
+
+The DAC code is the trim: the discriminator's offset is not corrected in any other way. The
+procedure has four steps.
 
 1. With hysteresis code 0 and no hits, step the DAC code upward from well below the baseline.
    The first code at which ``out`` goes low is the offset code, where ``thr`` has just passed
@@ -120,7 +132,12 @@ other way. The procedure has four steps.
    from the width of the occupancy curve of step 1.
 3. Take the smallest hysteresis code whose hysteresis is at least one sigma. A smaller one
    lets noise on the tail of a hit fire a second pulse, and a larger one raises the release
-   edge's share of the corrected time's jitter.
+   edge's share of the corrected time's jitter. The release level, the threshold less the
+   hysteresis, must stay several sigmas above the resting ``sig - thr``, or ``out`` stays high
+   after its first edge. Code 3 gives 3.67 to 5.81 mV (hyst_high), more than five sigmas
+   (2.06 to 2.34 mV) at every corner (timing and hyst benches of the CI run of commit 21741a5,
+   extracted discriminator), so with code 3 the threshold code of step 4 must also be raised
+   by the code's hysteresis.
 4. At that hysteresis code, step the DAC code downward from well above the baseline and note
    the last code at which ``out`` is still low. The threshold code is that code plus five
    sigmas, rounded up to whole steps.
@@ -442,8 +459,14 @@ What was not run or not met
 - The model is fitted once per locked corner. It has not been fitted at the crossed corners or
   under mismatch, and it adds no noise in a transient.
 - Injection was simulated at ``vinj`` = 0.2 V (10 fC) only.
-- A pulse with a faster rise than fall, 40 MHz supply ripple, power-up and code changes are
-  not benched yet.
+- After power-up, and after a supply dip, ``out`` stays high and the channel does not fire
+  until ``sig`` and ``thr`` have settled on their 4.8 MOhm resistors (see Setting the
+  threshold). The channel has no faster path to settle them, and no sign-off row measures the
+  wait.
+- Supply moves above about 1 MHz do not cancel at the discriminator (see Design and
+  operation). 40 MHz supply ripple has not been run in a transient.
+- A pulse with a faster rise than fall and the settling of ``thr`` after a DAC code change are
+  not benched.
 - signoff labels every figure of signoff/court.toml "schematic", although each run simulated
   the extracted discriminator. This stands in signoff/pending as a tool row, and
   court/results.py reads each run's netlist from its cells.spice instead.

@@ -345,3 +345,9 @@ only the comparator's walk, the hysteresis at the operating point and the raw ji
      - The comparator now decides within about 0.5 ns of the rising trip; the estimate is
        checked against ``make noise`` at tt and ss_1v14_50c.
      - ``make noise`` on commit 21741a5: the corrected rms was 0.88 and 1.04 of the estimate at tt and ss_1v14_50c (36.7 +- 4.2 and 51.4 +- 5.8 ps), with one edge pair in each of 40 hits a corner (doc/datasheet.rst, Hit time after correction). Fixed; the estimate stands as defined.
+   * - H6
+     - The documents let every supply move cancel, gave no wait after power-up or code changes,
+       and allowed code 3 under a five-sigma threshold (R3).
+     - M
+     - README and datasheet state all three.
+     - Documents only.

@@ -33,10 +33,13 @@ pulse on the DAC's centre level with a time constant of about 16 us, so the thre
 does, and a 60 fC hit leaves under 0.1 mV of undershoot. The DAC is a string of 256 rppd
 units fed by resistors from the rails, so one step is vdd/1200 and `vmid` rests at 2/3 vdd.
 Its output filter uses the same 4.8 MOhm and 3 pF as the coupling, and `vmid` leaves the
-string through a replica of the switch tree's path, so a supply step reaches `sig` and `thr`
-alike and cancels at the discriminator. The discriminator amplifies the difference about 17
-times in two NMOS gain stages, decides in a comparator whose cross-coupled loads give a
-hysteresis set by `hyst[1:0]`, and drives `out` through a buffer. The second gain stage keeps
+string through a replica of the switch tree's path, so a slow supply move (below about 1 MHz)
+reaches `sig` and `thr` alike and cancels at the discriminator. Faster moves do not cancel: the
+supply bench of the CI run of commit 831b6b8 (extracted discriminator) gives -25.5 to -21.7 dB
+from vdd to `sig - thr` at 10 MHz and -8.0 to -6.3 dB at 100 MHz over the corners (-52.4 to
+-36.3 dB at 1 MHz). The discriminator amplifies the difference about 17 times in two NMOS
+gain stages, decides in a comparator whose cross-coupled loads give a hysteresis set by
+`hyst[1:0]`, and drives `out` through a buffer. The second gain stage keeps
 the comparator's delay from following the size of the hit, because the hit time that a user
 takes is the TOA corrected by the TOT, and the correction multiplies the release edge's noise
 by the walk slope. `inj` with `inj_en` high injects 50 fF times `vinj` (10 fC at 0.2 V) for
